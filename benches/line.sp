@@ -1,0 +1,57 @@
+* SAITH line bench: the rising trip of saith_afe at both ends of the supply range
+* (SAITH specification, sections 1 and 7; SAITH architecture, section 6). Three copies of
+* the front end, each on its own supply: the corner's, 1.7 V and 1.95 V, the cold state
+* forced by pin. saith.trip reads the sweeps and prints rise_c (the corner's supply),
+* rise_lo_c, rise_hi_c and shift_c, the magnitude of the shift from 1.7 to 1.95 V.
+.include ../spice/saith_core.spice
+.include ../spice/saith_afe.spice
+
+.subckt line_leg vsup trip
+* EN held high through a logic output's resistance; the cold state forced low.
+Ren vsup en 1k
+Rhy hyst 0 1k
+* The bandgap voltage, constant over temperature, through 20 kohm.
+Vbg vbg_s 0 1.2
+Rbg vbg_s vbg 20k
+Xdut vsup 0 en vbg hyst trip saith_afe
+* TRIP's next stage: a kit gate of the sequencer's drive.
+Xload trip 0 0 vsup vsup trip_b sky130_fd_sc_hd__inv_1
+.ends line_leg
+
+Vdd vdd 0 {vdd}
+Vlo vdd_lo 0 1.7
+Vhi vdd_hi 0 1.95
+Xnom vdd trip line_leg
+Xlo vdd_lo trip_lo line_leg
+Xhi vdd_hi trip_hi line_leg
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc temp -40 140 1
+wrdata line_coarse.txt v(trip) v(vdd) v(trip_lo) v(vdd_lo) v(trip_hi) v(vdd_hi)
+let half = v(vdd)[0]/2
+meas dc t_nom when v(trip)=$&half rise=1
+meas dc t_lo when v(trip_lo)=0.85 rise=1
+meas dc t_hi when v(trip_hi)=0.975 rise=1
+* one fine sweep that covers the three coarse crossings
+let lo = t_nom
+let hi = t_nom
+if t_lo < lo
+  let lo = t_lo
+end
+if t_hi < lo
+  let lo = t_hi
+end
+if t_lo > hi
+  let hi = t_lo
+end
+if t_hi > hi
+  let hi = t_hi
+end
+let lo = lo - 1.5
+let hi = hi + 1.5
+dc temp $&lo $&hi 0.01
+wrdata line_fine.txt v(trip) v(vdd) v(trip_lo) v(vdd_lo) v(trip_hi) v(vdd_hi)
+.endc
+.end

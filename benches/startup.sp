@@ -1,0 +1,85 @@
+* SAITH startup bench: start-up of the reference with every branch loaded by its next stage
+* (SAITH architecture, sections 5-6; review finding DR-5). Two copies of saith_bias, saith_buf
+* and saith_core, wired as saith_afe wires them, run in one transient from 0 V (uic), each with a
+* 0 V ammeter between the reference's I_D and the core:
+*   (a) full supply from the start, EN low for 2 us (the clamped state), then a 10 ns EN edge
+*       through 1 kohm; settle_en_us is timed from the edge;
+*   (b) the supply ramped from 0 V over 10 us with EN following it through 1 kohm;
+*       settle_ramp_us is timed from the end of the ramp (0 if already settled by then).
+* settle_us, the later of the two, is the last instant at which I_D lies outside 2% of its final
+* value (its mean over the last 1 us of the 20 us run). A record whose final I_D is under half
+* its design value (1 uA) never started, and gives the run's length (20 us), as does any record
+* that has not settled by the end. Also printed: the final currents, and va_settle_us, the time
+* from the EN edge of (a) after which VA stays within 1 mV of its final value.
+.include ../spice/saith_core.spice
+.param tstep=2u tramp=10u tend=20u
+* (a) full supply, EN low 2 us (clamped), then a 10 ns EN edge through 1 kohm
+Vdda vdd_a 0 {vdd}
+Vena en_as 0 PWL(0 0 {tstep} 0 {tstep+10n} {vdd})
+Rena en_as en_a 1k
+Vbga vbg_as 0 1.2
+Rbga vbg_as vbg_a 20k
+Rha hyst_a 0 1k
+xbias_a vdd_a 0 en_a i_d_a i_bn_a i_bp_a saith_bias
+Vam_a i_d_a i_d_ca 0
+xbuf_a vdd_a 0 en_a i_bn_a vbg_a va_a va_a saith_buf
+xcore_a vdd_a 0 en_a i_d_ca i_bp_a va_a hyst_a trip_a saith_core
+cw_va_a va_a 0 15f
+cw_id_a i_d_a 0 15f
+cw_ibn_a i_bn_a 0 15f
+cw_ibp_a i_bp_a 0 15f
+* (b) slow supply ramp from 0 V, EN following the supply through 1 kohm
+Vddb vdd_b 0 PWL(0 0 {tramp} {vdd})
+Renb vdd_b en_b 1k
+Vbgb vbg_bs 0 1.2
+Rbgb vbg_bs vbg_b 20k
+Rhb hyst_b 0 1k
+xbias_b vdd_b 0 en_b i_d_b i_bn_b i_bp_b saith_bias
+Vam_b i_d_b i_d_cb 0
+xbuf_b vdd_b 0 en_b i_bn_b vbg_b va_b va_b saith_buf
+xcore_b vdd_b 0 en_b i_d_cb i_bp_b va_b hyst_b trip_b saith_core
+cw_va_b va_b 0 15f
+cw_id_b i_d_b 0 15f
+cw_ibn_b i_bn_b 0 15f
+cw_ibp_b i_bp_b 0 15f
+.control
+set num_threads=1
+* Gear integration: trapezoidal rule rings on the emitter node's capacitive current.
+option method=gear
+save i(vam_a) i(vam_b) v(va_a) v(va_b) v(en_a) v(vdd_b)
+tran 5n 20u 0 20n uic
+let tend = 20u
+let t_en = 2u
+let t_ramp = 10u
+let run_us = tend*1e6
+meas tran ifa avg i(vam_a) from=19u to=20u
+meas tran ifb avg i(vam_b) from=19u to=20u
+meas tran vfa avg v(va_a) from=19u to=20u
+let bada = abs(i(vam_a) - ifa) gt 0.02*abs(ifa)
+let badb = abs(i(vam_b) - ifb) gt 0.02*abs(ifb)
+let badv = abs(v(va_a) - vfa) gt 1m
+let ta = vecmax(time*bada)
+let tb = vecmax(time*badb)
+let tv = vecmax(time*badv)
+let settle_en_us = run_us
+let settle_ramp_us = run_us
+if ifa ge 0.5u
+  let settle_en_us = (ta - t_en)*1e6
+end
+if ifb ge 0.5u
+  let settle_ramp_us = (tb - t_ramp)*1e6
+  if settle_ramp_us lt 0
+    let settle_ramp_us = 0
+  end
+end
+let settle_us = settle_en_us
+if settle_ramp_us gt settle_en_us
+  let settle_us = settle_ramp_us
+end
+let va_settle_us = (tv - t_en)*1e6
+let id_final_ua = ifa*1e6
+let id_ramp_final_ua = ifb*1e6
+print settle_en_us settle_ramp_us id_final_ua id_ramp_final_ua va_settle_us
+print settle_us
+.endc
+.end

@@ -1,0 +1,70 @@
+* SAITH wake bench: the whole macro from enable, with the 1 MHz clock running
+* (SAITH specification, sections 5 and 6; SAITH architecture, sections 5 and 6; review
+* findings DR-3 and DR-4). The row runs it at -40 C (expected FLAG 0) and at 140 C
+* (expected FLAG 1).
+*   correct_us: the time from EN after which READY is high and FLAG holds its expected
+*     value to the end of the run; at 140 C any FLAG-low instant after EN makes it the
+*     run's length (a dip lets the PA run on a hot die).
+*   ready_us: EN to READY.
+*   settle_to_ready_us: from the analog front end settled (VA within 1 mV of its final
+*     value, and V_D within V_T ln(1.02) of its final value, that is I_D within 2%) to READY;
+*     negative if the front end settles after READY.
+.include ../spice/saith_core.spice
+.include ../spice/saith_afe.spice
+.include ../spice/saith.spice
+
+Vdd vdd 0 {vdd}
+* EN: low from the clamped state, then a 10 ns edge at 2 us, through a logic output's resistance.
+Ven en_s 0 PWL(0 0 2u 0 2.01u {vdd})
+Ren en_s en 1k
+* The SoC's 1 MHz clock: 2 ns edges through 1 kohm.
+Vclk clk_s 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
+Rclk clk_s clk 1k
+* The bandgap voltage through 20 kohm, valid before EN rises.
+Vbg vbg_s 0 1.2
+Rbg vbg_s vbg 20k
+* TFORCE held low through a logic output's resistance.
+Rtf tforce 0 1k
+Xdut vdd 0 en clk vbg tforce flag ready saith
+* FLAG and READY drive the SoC's logic: a kit gate each.
+Xlf flag 0 0 vdd vdd flag_b sky130_fd_sc_hd__inv_1
+Xlr ready 0 0 vdd vdd ready_b sky130_fd_sc_hd__inv_1
+* The expected flag: 1 on a die above the rising trip (the row runs at -40 and 140 C only).
+Bhot hot 0 V = temper > 115 ? 1 : 0
+Rhot hot 0 1meg
+* V_T ln(1.02) at the die's temperature: V_D's step for a 2% change of I_D.
+Bvt vd_tol 0 V = 8.617e-5 * (temper + 273.15) * 0.0198
+Rvt vd_tol 0 1meg
+
+.control
+save v(vdd) v(en) v(flag) v(ready) v(hot) v(vd_tol) v(xdut.xafe.va) v(xdut.xafe.i_d)
+tran 5n 30u
+let half = v(vdd)[0]/2
+let tend = time[length(time)-1]
+meas tran t_en when v(en)=$&half rise=1
+* the last instant at which READY is low: the run's end if it never rises
+let t_ready = vecmax(time * (v(ready) < half))
+let hot = v(hot)[0]
+* the last instant at which READY is low or FLAG is not the expected value
+let wrong = (v(ready) < half) + hot * (v(flag) < half) + (1 - hot) * (v(flag) > half)
+let t_wrong = vecmax(time * (wrong > 0))
+* at 140 C, a FLAG-low instant anywhere after EN makes the figure the run's length
+let dips = vecmax((time > t_en) * (v(flag) < half))
+if hot * dips > 0
+  let t_wrong = tend
+end
+let correct_us = (t_wrong - t_en) * 1e6
+let ready_us = (t_ready - t_en) * 1e6
+let va_end = v(xdut.xafe.va)[length(time)-1]
+let vd_end = v(xdut.xafe.i_d)[length(time)-1]
+let t_va = vecmax(time * (abs(v(xdut.xafe.va) - va_end) > 1m))
+let t_vd = vecmax(time * (abs(v(xdut.xafe.i_d) - vd_end) > v(vd_tol)))
+let t_settled = t_va
+if t_vd > t_va
+  let t_settled = t_vd
+end
+let settle_to_ready_us = (t_ready - t_settled) * 1e6
+let va_final_v = va_end
+print correct_us ready_us settle_to_ready_us va_final_v
+.endc
+.end

@@ -1,0 +1,234 @@
+"""The func bench: the whole SAITH macro closed loop, either side of each trip.
+
+SAITH architecture, section 6: func measures its own trips at the corner (the trip deck,
+read by saith.trip), then runs the whole circuit closed loop, with the sequencer as the
+kit's transistors, and counts wrong flags:
+  cool      from EN at rise - 2 C: cool after READY; then forced, and EN cycled: cool after
+            the new READY (review finding DR-9: EN low discards the tripped state);
+  hot       from EN at rise + 2 C: FLAG never drops, READY included;
+  cold_end  from EN at -40 C: cool after READY;
+  hot_end   from EN at 140 C: FLAG never drops;
+  keep      at fall + 2 C: wakes cool, forced for 3 us by TFORCE, released: the loop keeps
+            the tripped state;
+  drop      at fall - 2 C: the same, and the loop drops the state.
+The tripped state is entered by TFORCE (review finding DR-2); a forcing that does not raise
+FLAG is a bench failure, not a count. Each window in which FLAG or READY leaves its
+expected level counts one error. Prints errors, with rise_c and fall_c as measured.
+
+Run by signoff as a command bench, from the project's root, with SIGNOFF_HEADER (models,
+temperature, supply), SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR (the run's folder).
+"""
+
+import concurrent.futures
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import trip
+
+ROOT = Path(__file__).resolve().parent.parent
+US = 1e-6
+# Times after an edge within which the outputs must have settled: READY and TFORCE act
+# through gates (tens of ns); a released state moves the tap by tens of mV, which the
+# comparator resolves well inside a microsecond.
+GATES = 0.2 * US
+DECIDE = 1.0 * US
+
+
+class BenchError(RuntimeError):
+    """The bench could not judge the circuit: a failed simulation or a forcing that did not act."""
+
+
+@dataclasses.dataclass
+class Case:
+    name: str
+    temp: float
+    stop: float
+    times: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass
+class Window:
+    """FLAG (and READY, where given) must hold these levels from start to end."""
+    what: str
+    start: float
+    end: float
+    flag: int
+    ready: int = None
+
+
+def cases(rise, fall):
+    """The six cases at this corner's trips."""
+    return [
+        Case("cool", rise - 2, 46 * US, {"t_en1": 2 * US, "t_force_on": 20 * US, "t_force_off": 23 * US,
+                                         "t_en_off": 26 * US, "t_en2": 28 * US}),
+        Case("hot", rise + 2, 20 * US, {"t_en1": 2 * US}),
+        Case("cold_end", -40, 20 * US, {"t_en1": 2 * US}),
+        Case("hot_end", 140, 20 * US, {"t_en1": 2 * US}),
+        Case("keep", fall + 2, 26 * US, {"t_en1": 2 * US, "t_force_on": 19 * US, "t_force_off": 22 * US}),
+        Case("drop", fall - 2, 26 * US, {"t_en1": 2 * US, "t_force_on": 19 * US, "t_force_off": 22 * US}),
+    ]
+
+
+def rises(time, signal, level):
+    """Times at which signal rises through level."""
+    high = signal > level
+    return [float(time[i + 1]) for i in np.flatnonzero(~high[:-1] & high[1:])]
+
+
+def ready_after(time, ready, level, start):
+    """The first READY rise after start, or None."""
+    return next((t for t in rises(time, ready, level) if t > start), None)
+
+
+def windows(case, time, ready, level):
+    """The windows that this case's FLAG and READY must meet. A READY that never rises is a window of its own."""
+    t, stop, found = case.times, case.stop, []
+    first = ready_after(time, ready, level, t["t_en1"])
+    if case.name in ("hot", "hot_end"):
+        found.append(Window("FLAG high from the start, READY included", 0.0, stop, 1))
+        found.append(Window("READY high at the end", stop - GATES, stop, 1, 1))
+        return found
+    if first is None:
+        return [Window("READY never rose", t["t_en1"], stop, 0, 1)]
+    if case.name == "cold_end":
+        return [Window("cool after READY", first + GATES, stop, 0, 1)]
+    found.append(Window("cool after READY", first + GATES, t["t_force_on"], 0, 1))
+    found.append(Window("forced by TFORCE", t["t_force_on"] + GATES, t["t_force_off"], 1, 1))
+    if case.name == "drop":
+        found.append(Window("dropped after release", t["t_force_off"] + DECIDE, stop, 0, 1))
+        return found
+    end = t.get("t_en_off", stop)
+    found.append(Window("kept after release", t["t_force_off"] + GATES, end, 1, 1))
+    if case.name == "cool":
+        second = ready_after(time, ready, level, t["t_en2"])
+        found.append(Window("EN low: not ready, flagged", t["t_en_off"] + GATES, t["t_en2"], 1, 0))
+        if second is None:
+            found.append(Window("READY never rose after the EN cycle", t["t_en2"], stop, 0, 1))
+        else:
+            found.append(Window("cool after the new READY", second + GATES, stop, 0, 1))
+    return found
+
+
+def missed(window, time, flag, ready, level):
+    """Whether FLAG or READY leaves its level anywhere in the window. An empty window is missed."""
+    inside = (time >= window.start) & (time <= window.end)
+    if window.end <= window.start or not np.any(inside):
+        return True
+    wrong = (flag[inside] > level) != bool(window.flag)
+    if window.ready is not None:
+        wrong |= (ready[inside] > level) != bool(window.ready)
+    return bool(np.any(wrong))
+
+
+def judge(case, time, flag, ready, level):
+    """(errors, [descriptions of missed windows]). A forcing window that is missed raises BenchError."""
+    found = []
+    for window in windows(case, time, ready, level):
+        if missed(window, time, flag, ready, level):
+            if window.what == "forced by TFORCE":
+                raise BenchError(f"case {case.name}: TFORCE did not force the tripped state "
+                                 f"({window.start / US:.1f} to {window.end / US:.1f} us)")
+            found.append(f"{case.name} at {case.temp:.2f} C: {window.what} missed "
+                         f"({window.start / US:.2f} to {window.end / US:.2f} us)")
+    return len(found), found
+
+
+def read_wave(path):
+    """(time, flag, ready, vdd) from a wrdata file with a header."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path}: the transient wrote no waveform")
+    names = [name.lower() for name in lines[0]]
+    try:
+        table = np.array([[float(word) for word in row] for row in lines[1:]])
+        columns = [table[:, names.index(name)] for name in ("time", "v(flag)", "v(ready)", "v(vdd)")]
+    except (ValueError, IndexError) as error:
+        raise BenchError(f"{path}: unreadable waveform ({error})") from None
+    return columns
+
+
+def ngspice(deck, folder):
+    """Run one deck in batch mode; a failed run raises BenchError."""
+    log = deck.with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    log.write_text(done.stdout)
+    bad = [line for line in done.stdout.splitlines()
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
+                        r"unable to open|could not find", line, re.I)]
+    if done.returncode or bad:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:1]}; see {log}")
+    return done.stdout
+
+
+def header_at(header, temp):
+    """The corner's header with the case's temperature in place of the corner's."""
+    text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:.4f}", header)
+    if count != 1:
+        raise BenchError(f"the header has {count} .temp lines, not one")
+    return text
+
+
+def run_case(case, header, netlist, folder):
+    deck = folder / f"func_{case.name}.sp"
+    params = " ".join(f"{name}={value:.9g}" for name, value in case.times.items())
+    deck.write_text("\n".join([
+        f"* SAITH func case {case.name} at {case.temp:.3f} C",
+        header_at(header, case.temp),
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "benches" / "func.cir"}"',
+        f".param {params}",
+        ".control",
+        "save v(flag) v(ready) v(vdd) v(en) v(tforce)",
+        f"tran 5n {case.stop:.9g}",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata func_{case.name}.txt v(flag) v(ready) v(vdd)",
+        ".endc", ".end", ""]))
+    ngspice(deck, folder)
+    time, flag, ready, vdd = read_wave(folder / f"func_{case.name}.txt")
+    return judge(case, time, flag, ready, float(np.median(vdd)) / 2)
+
+
+def measure_trips(header, netlist, folder):
+    deck = folder / "func_trip.sp"
+    deck.write_text(f"* SAITH func: this corner's trips\n{header}\n.include \"{netlist}\"\n"
+                    f".include \"{ROOT / 'benches' / 'trip.sp'}\"\n.end\n")
+    ngspice(deck, folder)
+    return trip.records("trip", folder)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        print(f"func: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        return 2
+    try:
+        trips = measure_trips(header, netlist, folder)
+        chosen = cases(trips["rise_c"], trips["fall_c"])
+        workers = int(os.environ.get("SAITH_FUNC_JOBS", "2"))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(lambda case: run_case(case, header, netlist, folder), chosen))
+    except (BenchError, trip.SweepError) as error:
+        print(f"func bench failed: {error}", file=sys.stderr)
+        return 1
+    for line in (line for _, lines in results for line in lines):
+        print(f"func miss: {line}")
+    print(f"rise_c = {trips['rise_c']:.4f}")
+    print(f"fall_c = {trips['fall_c']:.4f}")
+    for case, (count, _) in zip(chosen, results):
+        print(f"errors_{case.name} = {count}")
+    print(f"errors = {sum(count for count, _ in results)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

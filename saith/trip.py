@@ -1,0 +1,135 @@
+"""Trip measurement: the die temperature at which TRIP crosses half the supply.
+
+A bench deck sweeps temperature twice for each record: a coarse sweep over the whole
+range, then a fine sweep around the coarse crossing (SAITH architecture, section 6). Each
+sweep is a file that ngspice's wrdata writes with wr_singlescale and wr_vecnames: a header
+of vector names, the first being the sweep's scale (temp-sweep), then one row of numbers
+a temperature. The trip is interpolated on the fine sweep, and must agree with the
+coarse one to within one coarse step.
+
+The measurement refuses a sweep that it cannot trust, with a SweepError that names the
+file and the fault: a missing or empty file, a missing or non-numeric column, a ragged row,
+a temperature that does not rise, no crossing, more than one, or a crossing of the wrong
+sense. A refused sweep makes the bench fail; it never prints a figure.
+
+Run as a bench's post script, from the project's root:
+    python3 -m saith.trip trip [FOLDER]    prints rise_c, fall_c, hyst_c
+    python3 -m saith.trip line [FOLDER]    prints rise_c, rise_lo_c, rise_hi_c, shift_c
+FOLDER defaults to $SIGNOFF_DIR, the run's folder, where the deck wrote its sweeps.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SCALE = "temp-sweep"
+TRIP = "v(trip)"
+
+
+class SweepError(ValueError):
+    """A sweep that the measurement cannot trust."""
+
+
+def read_sweep(path, column=TRIP, supply="v(vdd)"):
+    """(temperatures, the column, the supply column) of one wrdata file, as numpy arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no such sweep file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise SweepError(f"{path}: the sweep is empty")
+    names = [name.lower() for name in lines[0]]
+    for wanted in (SCALE, column, supply):
+        if wanted not in names:
+            raise SweepError(f"{path}: no column {wanted!r} (the header has {' '.join(names)})")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise SweepError(f"{path}, line {number}: {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise SweepError(f"{path}, line {number}: a value that is not a number: {' '.join(words)}") from None
+    if len(rows) < 2:
+        raise SweepError(f"{path}: {len(rows)} rows of numbers, too few for a sweep")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise SweepError(f"{path}: a value that is not finite")
+    temps = table[:, names.index(SCALE)]
+    if np.any(np.diff(temps) <= 0):
+        bad = int(np.argmax(np.diff(temps) <= 0)) + 3
+        raise SweepError(f"{path}, line {bad}: temperature does not rise ({temps[bad - 3]:g} then {temps[bad - 2]:g})")
+    return temps, table[:, names.index(column)], table[:, names.index(supply)]
+
+
+def crossing(temps, values, level, rising=True, where="sweep"):
+    """The one temperature at which values cross level, linearly interpolated.
+
+    rising says which way the values must cross as temperature rises. TRIP rises with
+    temperature in both hysteresis states: V_D falls below the tap as the die warms.
+    """
+    above = np.asarray(values) > level
+    flips = np.flatnonzero(above[1:] != above[:-1])
+    if flips.size == 0:
+        raise SweepError(f"{where}: TRIP never crosses {level:.4g} V between {temps[0]:g} and {temps[-1]:g} C")
+    if flips.size > 1:
+        at = ", ".join(f"{temps[i]:g}" for i in flips[:6])
+        raise SweepError(f"{where}: TRIP crosses {level:.4g} V {flips.size} times (near {at} C)")
+    i = int(flips[0])
+    if bool(above[i + 1]) != rising:
+        raise SweepError(f"{where}: TRIP crosses {level:.4g} V the wrong way at {temps[i]:g} C "
+                         f"({'falling' if rising else 'rising'} where it should be {'rising' if rising else 'falling'})")
+    t0, t1, v0, v1 = temps[i], temps[i + 1], values[i], values[i + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def trip(coarse, fine, column=TRIP, supply="v(vdd)", rising=True):
+    """The trip temperature of one record: the fine sweep's crossing, checked against the coarse one."""
+    found = []
+    for path in (coarse, fine):
+        temps, values, supply_volts = read_sweep(path, column, supply)
+        found.append((crossing(temps, values, float(np.median(supply_volts)) / 2, rising, str(path)), temps))
+    (rough, coarse_temps), (exact, fine_temps) = found
+    step = float(np.max(np.diff(coarse_temps)))
+    if not fine_temps[0] <= rough <= fine_temps[-1]:
+        raise SweepError(f"{fine}: the fine sweep ({fine_temps[0]:g} to {fine_temps[-1]:g} C) misses the coarse crossing at {rough:.3f} C")
+    if abs(exact - rough) > step:
+        raise SweepError(f"{fine}: the fine crossing {exact:.3f} C is more than a coarse step ({step:g} C) from the coarse one {rough:.3f} C")
+    return exact
+
+
+def records(kind, folder):
+    """{figure: value} of one bench's run folder."""
+    folder = Path(folder)
+
+    def one(name, column=TRIP, supply="v(vdd)"):
+        return trip(folder / f"{name}_coarse.txt", folder / f"{name}_fine.txt", column, supply)
+
+    if kind == "trip":
+        rise, fall = one("cold"), one("hot")
+        return {"rise_c": rise, "fall_c": fall, "hyst_c": rise - fall}
+    if kind == "line":
+        low, high = one("line", "v(trip_lo)", "v(vdd_lo)"), one("line", "v(trip_hi)", "v(vdd_hi)")
+        return {"rise_c": one("line"), "rise_lo_c": low, "rise_hi_c": high, "shift_c": abs(high - low)}
+    raise SweepError(f"unknown record kind {kind!r}: trip or line")
+
+
+def main(argv):
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m saith.trip trip|line [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = records(argv[0], folder)
+    except SweepError as error:
+        print(f"trip measurement refused the sweep: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
