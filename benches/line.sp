@@ -37,16 +37,16 @@ meas dc t_hi when v(trip_hi)=0.975 rise=1
 * one fine sweep that covers the three coarse crossings
 let lo = t_nom
 let hi = t_nom
-if t_lo < lo
+if t_lo lt lo
   let lo = t_lo
 end
-if t_hi < lo
+if t_hi lt lo
   let lo = t_hi
 end
-if t_lo > hi
+if t_lo gt hi
   let hi = t_lo
 end
-if t_hi > hi
+if t_hi gt hi
   let hi = t_hi
 end
 let lo = lo - 1.5

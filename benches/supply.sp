@@ -35,7 +35,7 @@ let idd_off_na = -i_off * 1e9
 let idd_on_ua = -i_on * 1e6
 print idd_off_na ready_at
 * the enabled current counts only once READY is high
-if ready_at > v(vdd)[0]/2
+if ready_at gt v(vdd)[0]/2
   print idd_on_ua
 end
 .endc

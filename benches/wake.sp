@@ -6,9 +6,11 @@
 *     value to the end of the run; at 140 C any FLAG-low instant after EN makes it the
 *     run's length (a dip lets the PA run on a hot die).
 *   ready_us: EN to READY.
-*   settle_to_ready_us: from the analog front end settled (VA within 1 mV of its final
-*     value, and V_D within V_T ln(1.02) of its final value, that is I_D within 2%) to READY;
-*     negative if the front end settles after READY.
+*   va_settle_us, id_settle_us: EN to VA within 1 mV, and to I_D within 2% (below).
+*   settle_to_ready_us: from the analog front end settled (VA within 1 mV of its value
+*     just before READY, and V_D within V_T ln(1.02) of its own, that is I_D within 2%) to
+*     READY; near zero if the front end settles only at READY. The values just before READY
+*     are taken, since at READY a hot die closes the hysteresis switch and steps VA's load.
 .include ../spice/saith_core.spice
 .include ../spice/saith_afe.spice
 .include ../spice/saith.spice
@@ -43,28 +45,33 @@ let half = v(vdd)[0]/2
 let tend = time[length(time)-1]
 meas tran t_en when v(en)=$&half rise=1
 * the last instant at which READY is low: the run's end if it never rises
-let t_ready = vecmax(time * (v(ready) < half))
+let t_ready = vecmax(time * (v(ready) lt half))
 let hot = v(hot)[0]
 * the last instant at which READY is low or FLAG is not the expected value
-let wrong = (v(ready) < half) + hot * (v(flag) < half) + (1 - hot) * (v(flag) > half)
-let t_wrong = vecmax(time * (wrong > 0))
+let wrong = (v(ready) lt half) + hot * (v(flag) lt half) + (1 - hot) * (v(flag) gt half)
+let t_wrong = vecmax(time * (wrong gt 0))
 * at 140 C, a FLAG-low instant anywhere after EN makes the figure the run's length
-let dips = vecmax((time > t_en) * (v(flag) < half))
-if hot * dips > 0
+let dips = vecmax((time gt t_en) * (v(flag) lt half))
+if (hot * dips) gt 0
   let t_wrong = tend
 end
 let correct_us = (t_wrong - t_en) * 1e6
 let ready_us = (t_ready - t_en) * 1e6
-let va_end = v(xdut.xafe.va)[length(time)-1]
-let vd_end = v(xdut.xafe.i_d)[length(time)-1]
-let t_va = vecmax(time * (abs(v(xdut.xafe.va) - va_end) > 1m))
-let t_vd = vecmax(time * (abs(v(xdut.xafe.i_d) - vd_end) > v(vd_tol)))
+* settled against the values just before READY: at READY, HYST may close and step VA's load
+let t_pre = t_ready - 50n
+meas tran va_end find v(xdut.xafe.va) at=$&t_pre
+meas tran vd_end find v(xdut.xafe.i_d) at=$&t_pre
+let before = time lt t_pre
+let t_va = vecmax(time * before * (abs(v(xdut.xafe.va) - va_end) gt 1m))
+let t_vd = vecmax(time * before * (abs(v(xdut.xafe.i_d) - vd_end) gt v(vd_tol)))
 let t_settled = t_va
-if t_vd > t_va
+if t_vd gt t_va
   let t_settled = t_vd
 end
 let settle_to_ready_us = (t_ready - t_settled) * 1e6
-let va_final_v = va_end
-print correct_us ready_us settle_to_ready_us va_final_v
+let va_settle_us = (t_va - t_en) * 1e6
+let id_settle_us = (t_vd - t_en) * 1e6
+let va_final_v = v(xdut.xafe.va)[length(time)-1]
+print correct_us ready_us settle_to_ready_us va_settle_us id_settle_us va_final_v
 .endc
 .end

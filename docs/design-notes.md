@@ -1,0 +1,66 @@
+# SAITH design notes
+
+Each design failure met while building SAITH, with its cause and its fix. Figures name
+the run that made them; "scratch" means a plain ngspice deck outside the sign-off
+configuration, written while designing and not kept in the project.
+
+## Reference (saith_bias)
+
+1. **Stuck on a slow supply ramp.** The first start-up reset its sense node X only by EN
+   low. With EN following a slow supply, X rode up with VDD through coupling and leakage,
+   the kick device never conducted, and the reference sat at about 70 pA (startup bench,
+   settle_us = 20, the run's length). A wider reset device only left X at 0.58 VDD. Fix:
+   MXN, gate VBP and source VBN, holds X low whenever the reference is off.
+2. **Slow hand-off.** A single NMOS kick (gate VBP, source VBN) turned off before the PMOS
+   conducted: 5.3 us to start at tt. Fix: node X holds the kick on until the unit copy
+   MXP conducts.
+3. **Kit model error.** nfet_01v8 0.42/20 stops BSIM4 at ss -40 C ("Pclm is not
+   positive") and the pm bench's operating point failed. Fix: three 0.42/10 in series.
+4. **Slow start at ss_cold (2.9 us).** VBP carried 29 PMOS units of 2/8, about 3.8 pF,
+   and the kick was weak. Fix: 1/4 units and a stronger enable switch ME: 1.0 us.
+5. **Start-up leak at ff 140 C.** A short kick device MS (2/0.15) leaked into VBN and
+   raised I_D by 7%. Fix: MS L = 1 um.
+6. **Centring.** With I_D at 8/8 of the reference the rising trip at tt was 112.75 C
+   (trip bench, tt, 30-sample run). A divider unit moves it about 6 C, too coarse. Fix:
+   a ninth unit MD_8, I_D = 9/8: 114.79 C (trip bench, tt).
+
+## Buffer (saith_buf)
+
+1. **Rz could not be set cleanly.** With gm2 about equal to gm1, Rz >= 1/gm2 made gm1 Rz
+   about 1, which flattened the loop gain near unity gain, and ff_hot fell below 60 deg.
+   Fix: twice the W/L of the load and output devices, Rz = 90 um of res_high_po_0p69.
+2. **VA slow at ss_cold (6.1 us from EN) with Cc = 2 pF.** Cc swings from VDD to below
+   ground on the tail current while VA first dips by I_tail R_div. Fix: Cc about 1.5 pF and
+   the faster start-up: 3.4 us (scratch, ss 1.7 V -40 C).
+
+## Sensor, divider and comparator
+
+1. **Comparator at ff 140 C, low input.** With the low-Vt pair's bodies on the tail, Vsg
+   was about 0.2 V and M1 went into triode: no decision at 0.35 V, 2.45 mV offset at
+   0.5 V. Fix: bodies to VDD; body effect lifts the tail to 0.77 V.
+2. **Regular-Vt pair rejected.** pfet_01v8 needs Vsg of 1.0-1.3 V: the tail hit the rail
+   at ss -40 C 1.7 V, and the offset rose to 1-2 mV above 0.65 V. The pair stays low-Vt.
+3. **Comparator mismatch over budget.** A 12/2 low-Vt pair with a 4/4 load gave 3.17 mV
+   sigma (scratch, tt_mm, seeds 1-30). Fix: a 24/3 pair and a 4/12 load: 1.73 mV.
+4. **Switch on-resistance.** 4/0.15 gave 681 ohm on the ss model at 140 C and 1.7 V,
+   over 0.25% of R_top + R_bot (661 ohm). Fix: W = 8 um, at most 329 ohm.
+
+## Sequencer (saith_seq)
+
+1. **Yosys could not find the kit's Liberty.** A Yosys script does not expand $PDK_ROOT.
+   Fix: the script links the tt Liberty into build/seq first.
+2. **The tie cell's open output read as a missing input.** In Yosys's JSON a cell's pin
+   directions list only connected pins. Fix: saith.seqnet takes directions from the
+   Liberty cells that Yosys writes into the same JSON.
+
+## Benches
+
+1. **Trapezoidal ringing in the startup bench.** The emitter current rang by +/-2.5%, so
+   the settling time read as the run's length. Fix: gear integration in that deck.
+2. **Flops settling to wrong states.** In the func bench at tt, READY never rose in two of
+   six cases: the blanking counter skipped and repeated values. With ngspice's default
+   reltol of 1e-3 the kit's flops, whose netlists carry no junction areas and so almost no
+   internal capacitance, took wrong states between 2 and 5 ns steps (READY at 10.0 us, 11.5 us
+   or never, depending on the step). Not a circuit fault: with 0.5 ns steps, or with
+   reltol 1e-4 at any step from 1 to 10 ns, READY rose at 16.5 us, 14.5 us after EN, in
+   every trial. Fix: reltol = 1e-4 for every simulation of the configuration.
