@@ -3,13 +3,14 @@
 #   make tt         the main job: the whole macro at typical (trip, release, wake)
 #   make test       pytest, then signoff run on each configuration in signoff/
 #   make study-res  the res-corner study (tt transistors, res low and high)
+#   make wake-late  the recorded case of VBG arriving after READY at 140 C
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := saith_bias saith_buf saith_sense saith_div saith_comp
 XHOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all setup cells seq tt test pytest signoff study-res clean
+.PHONY: all setup cells seq tt test pytest signoff study-res wake-late clean
 
 all: cells seq
 
@@ -49,6 +50,10 @@ signoff: all
 	done
 
 test: setup all pytest signoff
+
+# The recorded case of VBG arriving after READY on a hot die (for the datasheet).
+wake-late: setup all
+	signoff sim signoff/saith.toml wake_late_vbg --corner tt --at temp=140
 
 study-res: all
 	signoff sim study/res_corners.toml trip

@@ -1,0 +1,19 @@
+# SAITH review table
+
+The findings of the SAITH design review of the plan (DR-1 to DR-11), each with the test
+or run that closes it, or open with its reason. "signoff run" is `signoff run
+signoff/saith.toml`, which CI runs whole; figures are on the schematic (no layout yet).
+
+| id | finding | closed by | state |
+|---|---|---|---|
+| DR-1 | pm cannot open the buffer loop | benches/pm.sp: saith_buf has its VFB pin; the loop is broken between VA and VFB by a series source with the divider and comparator on VA, in both HYST states; pm_deg printed for each (row buffer_pm, every corner) | closed |
+| DR-2 | forcing the tripped state by raising VBG exceeds the buffer's input range | func bench (saith.func): the tripped state is entered by TFORCE with VBG at 1.2 V; at fall + 2 C the state must be kept and at fall - 2 C dropped; a forcing that does not raise FLAG fails the bench (tests/test_func.py) | closed |
+| DR-3 | wake figure times the counter, not a correct flag | benches/wake.sp: correct_us is the time from EN after which READY is high and FLAG holds its expected value to the end; at 140 C any FLAG-low instant after EN makes it the run's length; settle_to_ready_us is printed beside it (row wake at -40 and 140 C) | closed |
+| DR-4 | buffer slew left out of the wake budget | benches/wake.sp prints va_settle_us and settle_to_ready_us at -40 and 140 C at every corner; blanking is N = 12 clocks, READY 14.5 us after EN | closed |
+| DR-5 | start-up row passes a reference that never started | benches/startup.sp: both records start from the clamped state (EN low for 1 us; the slow ramp from 0 V with uic); settle_us is the run's length when the final I_D is under half its design value (row startup, every corner) | closed |
+| DR-6 | PM budget leaves out the right-half-plane zero; Miller-cap fault would escape | saith_buf has Rz >= 1/gm2 in series with Cc, with gm2 near gm1; planted fault rz_shorted (tests/faults/rz_shorted.patch) fails buffer_pm, checked by signoff run's faults check | closed |
+| DR-7 | centring sensitivity twice too high; fault 1 too thin | trip bench: centred with the diode current (I_D 9/8 of the reference, 0.17 C a percent) and unit counts; fault 1 (x4 mirror slip) comes with the model | open: fault 1 waits for the model |
+| DR-8 | a missing or late VBG reads cool, so FLAG is not fail-safe against it | the late-VBG record for the datasheet is not made yet | open: the recorded case and the datasheet are not written |
+| DR-9 | model keeps the hysteresis through EN low; the circuit drops it | func bench case cool: forced at rise - 2 C, EN cycled, cool expected after the new READY (tests/test_func.py holds a case that keeps the state, and counts it) | open for the model, which is not written; the circuit's part is closed |
+| DR-10 | model's temperature pin in C where its equations need kelvin | the model | open: the model is not written |
+| DR-11 | power-down budget: logic leakage 1000x high, clock-gate pin low | benches/supply.sp takes both currents from one transient with the clock running (row idd_off, tt) | closed |
