@@ -3,13 +3,10 @@
 * (SAITH specification, sections 3 and 11; SAITH architecture, section 6; review findings
 * DR-2 and DR-9). The tripped state is entered by TFORCE, never by raising VBG.
 * Times of events that a case does not use lie far beyond its run.
-.include ../spice/saith_core.spice
-.include ../spice/saith_afe.spice
-.include ../spice/saith.spice
+.include macro.cir
 
 .param t_en1=2u t_en_off=1 t_en2=2 t_force_on=1 t_force_off=2
 
-Vdd vdd 0 {vdd}
 * EN: rises at t_en1, may fall at t_en_off and rise again at t_en2; 10 ns edges through a
 * logic output's resistance.
 Ven en_s 0 PWL(0 0 {t_en1} 0 {t_en1+10n} {vdd} {t_en_off} {vdd} {t_en_off+10n} 0 {t_en2} 0 {t_en2+10n} {vdd})
@@ -17,13 +14,6 @@ Ren en_s en 1k
 * TFORCE: high from t_force_on to t_force_off.
 Vtf tf_s 0 PWL(0 0 {t_force_on} 0 {t_force_on+10n} {vdd} {t_force_off} {vdd} {t_force_off+10n} 0)
 Rtf tf_s tforce 1k
-* The SoC's 1 MHz clock: 2 ns edges through 1 kohm.
-Vclk clk_s 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
-Rclk clk_s clk 1k
 * The bandgap voltage, constant over temperature, through 20 kohm.
 Vbg vbg_s 0 1.2
 Rbg vbg_s vbg 20k
-Xdut vdd 0 en clk vbg tforce flag ready saith
-* FLAG and READY drive the SoC's logic: a kit gate each.
-Xlf flag 0 0 vdd vdd flag_b sky130_fd_sc_hd__inv_1
-Xlr ready 0 0 vdd vdd ready_b sky130_fd_sc_hd__inv_1

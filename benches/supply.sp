@@ -4,26 +4,16 @@
 * whole clock cycles, since a failed operating point can leave latches unsettled.
 *   idd_off_na: EN low, 4 to 9 us (five cycles).
 *   idd_on_ua: EN high from 10 us, after READY (about 24 us), 30 to 40 us (ten cycles).
-.include ../spice/saith_core.spice
-.include ../spice/saith_afe.spice
-.include ../spice/saith.spice
+.include macro.cir
 
-Vdd vdd 0 {vdd}
 * EN: low, then a 10 ns edge at 10 us, through a logic output's resistance.
 Ven en_s 0 PWL(0 0 10u 0 10.01u {vdd})
 Ren en_s en 1k
-* The SoC's 1 MHz clock: 2 ns edges through 1 kohm.
-Vclk clk_s 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
-Rclk clk_s clk 1k
 * The bandgap voltage through 20 kohm.
 Vbg vbg_s 0 1.2
 Rbg vbg_s vbg 20k
 * TFORCE held low through a logic output's resistance.
 Rtf tforce 0 1k
-Xdut vdd 0 en clk vbg tforce flag ready saith
-* FLAG and READY drive the SoC's logic: a kit gate each.
-Xlf flag 0 0 vdd vdd flag_b sky130_fd_sc_hd__inv_1
-Xlr ready 0 0 vdd vdd ready_b sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) i(vdd) v(ready) v(flag)

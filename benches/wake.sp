@@ -11,26 +11,16 @@
 *     just before READY, and V_D within V_T ln(1.02) of its own, that is I_D within 2%) to
 *     READY; near zero if the front end settles only at READY. The values just before READY
 *     are taken, since at READY a hot die closes the hysteresis switch and steps VA's load.
-.include ../spice/saith_core.spice
-.include ../spice/saith_afe.spice
-.include ../spice/saith.spice
+.include macro.cir
 
-Vdd vdd 0 {vdd}
 * EN: low from the clamped state, then a 10 ns edge at 2 us, through a logic output's resistance.
 Ven en_s 0 PWL(0 0 2u 0 2.01u {vdd})
 Ren en_s en 1k
-* The SoC's 1 MHz clock: 2 ns edges through 1 kohm.
-Vclk clk_s 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
-Rclk clk_s clk 1k
 * The bandgap voltage through 20 kohm, valid before EN rises.
 Vbg vbg_s 0 1.2
 Rbg vbg_s vbg 20k
 * TFORCE held low through a logic output's resistance.
 Rtf tforce 0 1k
-Xdut vdd 0 en clk vbg tforce flag ready saith
-* FLAG and READY drive the SoC's logic: a kit gate each.
-Xlf flag 0 0 vdd vdd flag_b sky130_fd_sc_hd__inv_1
-Xlr ready 0 0 vdd vdd ready_b sky130_fd_sc_hd__inv_1
 * The expected flag: 1 on a die above the rising trip (the row runs at -40 and 140 C only).
 Bhot hot 0 V = temper > 115 ? 1 : 0
 Rhot hot 0 1meg

@@ -8,28 +8,18 @@
 *   flag_low_us    how long FLAG was low after EN, in all
 *   flag_back_us   EN to the last instant at which FLAG was low
 *   vbg_at_us      EN to VBG's arrival
-.include ../spice/saith_core.spice
-.include ../spice/saith_afe.spice
-.include ../spice/saith.spice
+.include macro.cir
 
 .param t_vbg=20u
 
-Vdd vdd 0 {vdd}
 * EN: low from the clamped state, then a 10 ns edge at 2 us, through a logic output's resistance.
 Ven en_s 0 PWL(0 0 2u 0 2.01u {vdd})
 Ren en_s en 1k
-* The SoC's 1 MHz clock: 2 ns edges through 1 kohm.
-Vclk clk_s 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
-Rclk clk_s clk 1k
 * The bandgap: 0 V until t_vbg, then 1.2 V with a 1 us ramp, through 20 kohm.
 Vbg vbg_s 0 PWL(0 0 {t_vbg} 0 {t_vbg+1u} 1.2)
 Rbg vbg_s vbg 20k
 * TFORCE held low through a logic output's resistance.
 Rtf tforce 0 1k
-Xdut vdd 0 en clk vbg tforce flag ready saith
-* FLAG and READY drive the SoC's logic: a kit gate each.
-Xlf flag 0 0 vdd vdd flag_b sky130_fd_sc_hd__inv_1
-Xlr ready 0 0 vdd vdd ready_b sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(en) v(flag) v(ready) v(vbg)

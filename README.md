@@ -67,8 +67,8 @@ Beside the rows, from the same run: buffer phase margin in the other HYST state 
 is within 1 mV after 2.59 us at tt -40 C and 3.56 us at ss_cold -40 C, the slowest, and
 the front end is settled 10.9 us or more before READY in every wake run; READY comes
 14.50 us after EN. The planted fault rz_shorted (the nulling resistor bypassed) takes
-buffer_pm to between -2.6 and 45.0 deg at the three corners, and signoff's faults check
-catches it.
+buffer_pm to 23.5 deg at tt (41.3 at ss_cold, -2.6 at ff_hot), and signoff's faults
+check catches it.
 
 Recorded case (review finding DR-8; `make wake-late`, bench wake_late_vbg, tt, 140 C, on
 the schematic): with EN raised before the bandgap and VBG arriving 18.5 us after EN, FLAG

@@ -4,6 +4,11 @@ Each design failure met while building SAITH, with its cause and its fix. Figure
 the run that made them; "scratch" means a plain ngspice deck outside the sign-off
 configuration, written while designing and not kept in the project.
 
+The text of the five xschem schematics was first written by short scripts outside the
+project, which placed each device with its net labels and its size note; the schematics
+are kept and edited as they stand (MD_8 in saith_bias was added by editing the file), so
+no generator belongs with them.
+
 ## Reference (saith_bias)
 
 1. **Stuck on a slow supply ramp.** The first start-up reset its sense node X only by EN
