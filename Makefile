@@ -48,7 +48,7 @@ signoff: all
 	  echo "== signoff run $$config"; signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
-	@echo "== signoff/pending: what is not met or not built yet"; grep -v '^#' signoff/pending | grep .
+	@echo "== signoff/pending: what is not met or not built yet"; grep -v '^#' signoff/pending | grep . || echo '(none)'
 
 test: setup all pytest signoff
 

@@ -3,27 +3,15 @@
 * the front end, each on its own supply: the corner's, 1.7 V and 1.95 V, the cold state
 * forced by pin. saith.trip reads the sweeps and prints rise_c (the corner's supply),
 * rise_lo_c, rise_hi_c and shift_c, the magnitude of the shift from 1.7 to 1.95 V.
-.include ../spice/saith_core.spice
-.include ../spice/saith_afe.spice
-
-.subckt line_leg vsup trip
-* EN held high through a logic output's resistance; the cold state forced low.
-Ren vsup en 1k
-Rhy hyst 0 1k
-* The bandgap voltage, constant over temperature, through 20 kohm.
-Vbg vbg_s 0 1.2
-Rbg vbg_s vbg 20k
-Xdut vsup 0 en vbg hyst trip saith_afe
-* TRIP's next stage: a kit gate of the sequencer's drive.
-Xload trip 0 0 vsup vsup trip_b sky130_fd_sc_hd__inv_1
-.ends line_leg
+.include afe.cir
 
 Vdd vdd 0 {vdd}
 Vlo vdd_lo 0 1.7
 Vhi vdd_hi 0 1.95
-Xnom vdd trip line_leg
-Xlo vdd_lo trip_lo line_leg
-Xhi vdd_hi trip_hi line_leg
+* the cold state: HYST held low
+Xnom vdd 0 trip afe_leg
+Xlo vdd_lo 0 trip_lo afe_leg
+Xhi vdd_hi 0 trip_hi afe_leg
 
 .control
 set wr_singlescale

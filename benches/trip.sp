@@ -4,25 +4,15 @@
 * (0.01 C) around the coarse crossing; saith.trip reads the four sweeps from the run's
 * folder and prints rise_c, fall_c and hyst_c. A state with no crossing fails the measure
 * that places its fine sweep, and the run gives no figure.
-.include ../spice/saith_core.spice
-.include ../spice/saith_afe.spice
+.include afe.cir
 
 * hot = 0: switch open, the cold (rising) threshold; hot = 1: switch closed, the release.
 .param hot=0
 
 Vdd vdd 0 {vdd}
-* EN held high through a logic output's resistance.
-Ven en_s 0 {vdd}
-Ren en_s en 1k
-* The bandgap voltage, constant over temperature, through 20 kohm.
-Vbg vbg_s 0 1.2
-Rbg vbg_s vbg 20k
-* The hysteresis state forced by a bench source through a logic output's resistance.
+* The hysteresis state forced by a bench source: 0 cold, vdd hot.
 Vhy hyst_s 0 {hot*vdd}
-Rhy hyst_s hyst 1k
-Xdut vdd 0 en vbg hyst trip saith_afe
-* TRIP's next stage: a kit gate of the sequencer's drive.
-Xload trip 0 0 vdd vdd trip_b sky130_fd_sc_hd__inv_1
+Xleg vdd hyst_s trip afe_leg
 
 .control
 set wr_singlescale
