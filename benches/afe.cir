@@ -1,8 +1,5 @@
-* The SAITH analog front end with its bench drive, shared by the trip and line benches:
-* EN held high through a logic output's resistance, the bandgap voltage (1.2 V, constant
-* over temperature) through 20 kohm, HYST forced from hyst_s through a logic output's
-* resistance, and TRIP loaded by a kit gate of the sequencer's drive.
-.include ../spice/saith_core.spice
+* SAITH front-end leg, shared by the trip and line benches
+* EN high and HYST from hyst_s through 1 kohm, 1.2 V bandgap through 20 kohm, TRIP loaded by a kit gate.
 .include ../spice/saith_afe.spice
 
 .subckt afe_leg vsup hyst_s trip

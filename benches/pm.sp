@@ -1,31 +1,24 @@
-* SAITH pm bench: phase margin of the bandgap buffer's loop (SAITH architecture, sections 5-6;
-* review findings DR-1 and DR-6). saith_bias, saith_buf and saith_core are wired as saith_afe
-* wires them, but the loop is broken between VA and VFB by a series source Vinj: zero DC, so the
-* operating point is the closed loop's, and AC 1 V. VFB is an OTA gate, so the voltage injected
-* there sees no loading and T = -v(va)/v(vfb) is the loop gain. The divider and the comparator
-* stay on VA. One run per hysteresis state (HYST from a bench source through 1 kohm):
-*   pm_deg   180 + phase of T where |T| = 1 (signoff judges the worse of the two printed)
-*   ugf_mhz  that unity-gain frequency
-* A loop gain that never crosses unity leaves its measure undefined, and the run fails.
-.include ../spice/saith_core.spice
+* SAITH pm bench: phase margin of the bandgap buffer's loop, divider and comparator on VA
+* Loop broken between VA and VFB by Vinj (0 V DC, 1 V AC); T = -v(va)/v(vfb), once a HYST state.
+* Prints pm_deg (signoff judges the worse) and ugf_mhz. A loop that never crosses unity fails.
 .param hyst=0
 
 Vdd vdd 0 {vdd}
-* EN held high through a logic output's resistance.
+* EN high through a logic output's resistance
 Ven en_s 0 {vdd}
 Ren en_s en 1k
-* The bandgap voltage through 20 kohm.
+* bandgap through 20 kohm
 Vbg vbg_s 0 1.2
 Rbg vbg_s vbg 20k
-* HYST forced by the bench: 0 = cold state (switch open), 1 = hot state (switch closed).
+* HYST forced: 0 cold (switch open), 1 hot (switch closed)
 Vh hyst_s 0 {hyst*vdd}
 Rh hyst_s hyst 1k
 xbias vdd 0 en i_d i_bn i_bp saith_bias
 xbuf vdd 0 en i_bn vbg vfb va saith_buf
 xcore vdd 0 en i_d i_bp va hyst trip saith_core
-* the loop broken: VFB = VA + Vinj
+* loop broken: VFB = VA + Vinj
 Vinj vfb va DC 0 AC 1
-* Estimated wire loads, as in saith_afe.
+* estimated wire loads of saith_afe (not drawn yet)
 cw_va va 0 15f
 cw_id i_d 0 15f
 cw_ibn i_bn 0 15f

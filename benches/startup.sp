@@ -1,17 +1,7 @@
-* SAITH startup bench: start-up of the reference with every branch loaded by its next stage
-* (SAITH architecture, sections 5-6; review finding DR-5). Two copies of saith_bias, saith_buf
-* and saith_core, wired as saith_afe wires them, run in one transient from 0 V (uic), each with a
-* 0 V ammeter between the reference's I_D and the core:
-*   (a) full supply from the start, EN low for 2 us (the clamped state), then a 10 ns EN edge
-*       through 1 kohm; settle_en_us is timed from the edge;
-*   (b) the supply ramped from 0 V over 10 us with EN following it through 1 kohm;
-*       settle_ramp_us is timed from the end of the ramp (0 if already settled by then).
-* settle_us, the later of the two, is the last instant at which I_D lies outside 2% of its final
-* value (its mean over the last 1 us of the 20 us run). A record whose final I_D is under half
-* its design value (1 uA) never started, and gives the run's length (20 us), as does any record
-* that has not settled by the end. Also printed: the final currents, and va_settle_us, the time
-* from the EN edge of (a) after which VA stays within 1 mV of its final value.
-.include ../spice/saith_core.spice
+* SAITH startup bench: reference start-up from enable and from a slow supply ramp, every branch loaded
+* (a) full supply, EN low 2 us (clamped), then an EN edge; (b) supply ramped from 0 V over 10 us, EN following.
+* settle_us: the later of the two records' last instant outside 2% of the final I_D (the mean over the
+* last 1 us); the run's length (20 us) where the final I_D is under half its design value (1 uA).
 .param tstep=2u tramp=10u tend=20u
 * (a) full supply, EN low 2 us (clamped), then a 10 ns EN edge through 1 kohm
 Vdda vdd_a 0 {vdd}

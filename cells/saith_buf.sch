@@ -4,108 +4,143 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=EN}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=I_BN}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=VBG}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=VFB}
-C {devices/opin.sym} -400 240 0 0 {name=p7 lab=VA}
-T {saith_buf: NMOS-input 5T OTA, PMOS common-source output loaded by the divider, Miller Cc with nulling Rz} -400 -300 0 0 0.2 0.2 {}
-T {VFB: gate on the mirror-diode side (loop closes outside, VFB = VA); VBG: gate on the output side. EN low: all off} -400 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=I_BN}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l2 lab=VSS}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l3 lab=I_BN}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {MB 2/4: diode for I_BN (0.5 uA) from saith_bias} 140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=MT_0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -30 0 0 {name=l5 lab=TL}
-C {devices/lab_pin.sym} 480 30 0 0 {name=l6 lab=VSS}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l7 lab=I_BN}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l8 lab=VSS}
-T {MT_0 2/4: tail: 4 units of MB, 2 uA (slew I/Cc)} 400 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MT_1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=TL}
-C {devices/lab_pin.sym} 740 30 0 0 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l11 lab=I_BN}
-C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 0 0 0 {name=MT_2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l13 lab=TL}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} 960 0 0 0 {name=l15 lab=I_BN}
-C {devices/lab_pin.sym} 1000 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MT_3 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -30 0 0 {name=l17 lab=TL}
-C {devices/lab_pin.sym} 1260 30 0 0 {name=l18 lab=VSS}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l19 lab=I_BN}
-C {devices/lab_pin.sym} 1260 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M1 L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=G3}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 lab=TL}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 lab=VFB}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
-T {M1 20/2: input pair: near weak inversion for gm1, area for offset} 1440 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2 L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 0 {name=l25 lab=O1}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l26 lab=TL}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l27 lab=VBG}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l28 lab=VSS}
-T {M2 20/2: as M1} 140 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 200 0 0 {name=M3 L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 480 170 0 0 {name=l29 lab=VDD}
-C {devices/lab_pin.sym} 480 230 0 0 {name=l30 lab=G3}
-C {devices/lab_pin.sym} 440 200 0 0 {name=l31 lab=G3}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l32 lab=VDD}
-T {M3 2/4: mirror diode: lvt keeps M1 saturated at ss 1.7 V -40 C; long L, strong inversion for offset} 400 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 200 0 0 {name=M4 L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 740 170 0 0 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 740 230 0 0 {name=l34 lab=O1}
-C {devices/lab_pin.sym} 700 200 0 0 {name=l35 lab=G3}
-C {devices/lab_pin.sym} 740 200 0 0 {name=l36 lab=VDD}
-T {M4 2/4: as M3} 660 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 200 0 0 {name=M6 L=4 W=9.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1000 170 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l38 lab=VA}
-C {devices/lab_pin.sym} 960 200 0 0 {name=l39 lab=O1}
-C {devices/lab_pin.sym} 1000 200 0 0 {name=l40 lab=VDD}
-T {M6 9.4/4: output: 4.7x M4 (4.7 uA at M4's Vsg, no systematic offset); strong inversion keeps gm2 (30 uS) near gm1 (24 uS): zero gm2/Cc near unity gain} 920 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1240 200 0 0 {name=RZ L=90 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1240 170 0 0 {name=l41 lab=O1}
-C {devices/lab_pin.sym} 1240 230 0 0 {name=l42 lab=NZ}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l43 lab=VSS}
-T {RZ L=90: nulling: 90 um of 0p69, about 44 kohm >= 1/gm2 (33 k tt, 40 k ff 140 C res low): zero to the left half plane} 1180 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l44 lab=NZ}
-C {devices/lab_pin.sym} 1500 230 0 0 {name=l45 lab=VA}
-T {CC 27x27: Miller Cc about 1.5 pF: unity gain gm1/Cc 2 MHz; slew 2 uA/Cc 1.3 V/us} 1440 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MCO L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 370 0 0 {name=l46 lab=VDD}
-C {devices/lab_pin.sym} 220 430 0 0 {name=l47 lab=O1}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l48 lab=EN}
-C {devices/lab_pin.sym} 220 400 0 0 {name=l49 lab=VDD}
-T {MCO 0.42/0.15: EN low: output PMOS gate to VDD} 140 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 400 0 0 {name=MCG L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 370 0 0 {name=l50 lab=VDD}
-C {devices/lab_pin.sym} 480 430 0 0 {name=l51 lab=G3}
-C {devices/lab_pin.sym} 440 400 0 0 {name=l52 lab=EN}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l53 lab=VDD}
-T {MCG 0.42/0.15: EN low: mirror gates to VDD} 400 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=MCB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 370 0 0 {name=l54 lab=I_BN}
-C {devices/lab_pin.sym} 740 430 0 0 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 700 400 0 0 {name=l56 lab=ENB}
-C {devices/lab_pin.sym} 740 400 0 0 {name=l57 lab=VSS}
-T {MCB 0.42/0.15: EN low: tail gate to VSS} 660 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 400 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 370 0 0 {name=l58 lab=VDD}
-C {devices/lab_pin.sym} 1000 430 0 0 {name=l59 lab=ENB}
-C {devices/lab_pin.sym} 960 400 0 0 {name=l60 lab=EN}
-C {devices/lab_pin.sym} 1000 400 0 0 {name=l61 lab=VDD}
-T {MIP 0.84/0.15: EN inverter} 920 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 370 0 0 {name=l62 lab=ENB}
-C {devices/lab_pin.sym} 1260 430 0 0 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l64 lab=EN}
-C {devices/lab_pin.sym} 1260 400 0 0 {name=l65 lab=VSS}
-T {MIN 0.42/0.15: EN inverter} 1180 445 0 0 0.2 0.2 {}
+T {saith_buf: NMOS-input 5T OTA, PMOS common-source output loaded by the divider, Miller Cc with nulling Rz} -640 -660 0 0 0.2 0.2 {}
+T {VFB: gate on the mirror-diode side (loop closes outside, VFB = VA); VBG: gate on the output side. EN low: all off} -640 -630 0 0 0.2 0.2 {}
+T {MIP 0.84/0.15,
+MIN 0.42/0.15:
+EN inverter} -640 -60 0 0 0.2 0.2 {}
+T {MCB 0.42/0.15: EN low:
+tail gate to VSS} -180 70 0 0 0.2 0.2 {}
+T {MB 2/4: diode for I_BN
+(0.5 uA) from saith_bias} 235 70 0 0 0.2 0.2 {}
+T {MT 4 x 2/4: tail: 4 units of MB,
+2 uA (slew I/Cc)} 515 5 0 0 0.2 0.2 {}
+T {MCG 0.42/0.15: EN low:
+mirror gates to VDD} 85 -450 0 0 0.2 0.2 {}
+T {M3 2/4: mirror diode: lvt keeps
+M1 saturated at ss 1.7 V -40 C;
+long L, strong inversion for offset} 305 -450 0 0 0.2 0.2 {}
+T {M4 2/4: as M3} 605 -345 0 0 0.2 0.2 {}
+T {M1 20/2: input pair: near weak
+inversion for gm1, area for offset} 0 -215 0 0 0.2 0.2 {}
+T {M2 20/2: as M1} 600 -185 0 0 0.2 0.2 {}
+T {MCO 0.42/0.15: EN low:
+output PMOS gate to VDD} 755 -450 0 0 0.2 0.2 {}
+T {M6 9.4/4: output: 4.7x M4 (4.7 uA at
+M4's Vsg, no systematic offset); strong
+inversion keeps gm2 (30 uS) near gm1
+(24 uS): zero gm2/Cc near unity gain} 1030 -345 0 0 0.2 0.2 {}
+T {RZ L=90: nulling: 90 um of 0p69, about
+44 kohm >= 1/gm2 (33 k tt, 40 k ff 140 C
+res low): zero to the left half plane} 940 -215 0 0 0.2 0.2 {}
+T {CC 27x27: Miller Cc about 1.5 pF: unity
+gain gm1/Cc 2 MHz; slew 2 uA/Cc 1.3 V/us} 940 -135 0 0 0.2 0.2 {}
+N -640 -480 1140 -480 {}
+N -640 140 1140 140 {}
+N -480 -330 -480 -480 {}
+N -480 -300 -460 -300 {}
+N -460 -300 -460 -480 {}
+N -480 -130 -480 140 {}
+N -480 -160 -460 -160 {}
+N -460 -160 -460 140 {}
+N -480 -270 -480 -230 {}
+N -480 -230 -480 -190 {}
+N -520 -300 -540 -300 {}
+N -540 -300 -540 -230 {}
+N -540 -230 -540 -160 {}
+N -540 -160 -520 -160 {}
+N -640 -230 -540 -230 {}
+N -480 -230 -400 -230 {}
+N -20 50 -20 140 {}
+N -20 20 0 20 {}
+N 0 20 0 140 {}
+N 220 50 220 140 {}
+N 220 20 200 20 {}
+N 200 20 200 140 {}
+N 400 50 400 140 {}
+N 400 20 420 20 {}
+N 420 20 420 140 {}
+N -160 -40 -20 -40 {}
+N -20 -40 220 -40 {}
+N -20 -10 -20 -40 {}
+N 220 -10 220 -40 {}
+N 220 -40 300 -40 {}
+N 300 -40 300 20 {}
+N 260 20 300 20 {}
+N 300 20 360 20 {}
+N 60 -330 60 -480 {}
+N 60 -300 80 -300 {}
+N 80 -300 80 -480 {}
+N 280 -330 280 -480 {}
+N 280 -300 260 -300 {}
+N 260 -300 260 -480 {}
+N 520 -330 520 -480 {}
+N 520 -300 540 -300 {}
+N 540 -300 540 -480 {}
+N 60 -270 60 -240 {}
+N 60 -240 280 -240 {}
+N 280 -270 280 -240 {}
+N 280 -240 280 -170 {}
+N 280 -240 360 -240 {}
+N 360 -240 360 -300 {}
+N 320 -300 360 -300 {}
+N 360 -300 480 -300 {}
+N -160 -140 240 -140 {}
+N 560 -140 600 -140 {}
+N 280 -140 300 -140 {}
+N 300 -140 300 -100 {}
+N 520 -140 500 -140 {}
+N 500 -140 500 -100 {}
+N 280 -110 280 -80 {}
+N 280 -80 400 -80 {}
+N 400 -80 520 -80 {}
+N 520 -80 520 -110 {}
+N 400 -80 400 -10 {}
+N 520 -270 520 -220 {}
+N 520 -220 520 -170 {}
+N 720 -330 720 -480 {}
+N 720 -300 740 -300 {}
+N 740 -300 740 -480 {}
+N 920 -330 920 -480 {}
+N 920 -300 940 -300 {}
+N 940 -300 940 -480 {}
+N 520 -220 720 -220 {}
+N 720 -220 800 -220 {}
+N 800 -220 840 -220 {}
+N 840 -220 840 -300 {}
+N 840 -300 880 -300 {}
+N 720 -270 720 -220 {}
+N 780 -190 760 -190 {}
+N 760 -190 760 140 {}
+N 800 -160 800 -140 {}
+N 800 -80 800 -50 {}
+N 800 -50 920 -50 {}
+N 920 -270 920 -50 {}
+N 920 -50 1220 -50 {}
+C {devices/iopin.sym} -640 -480 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -640 140 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -640 -230 0 0 {name=p3 lab=EN}
+C {devices/iopin.sym} -160 -40 0 1 {name=p4 lab=I_BN}
+C {devices/ipin.sym} 600 -140 0 1 {name=p5 lab=VBG}
+C {devices/ipin.sym} -160 -140 0 0 {name=p6 lab=VFB}
+C {devices/opin.sym} 1220 -50 0 0 {name=p7 lab=VA}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -300 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -160 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -400 -230 0 1 {name=l1 sig_type=std_logic lab=ENB}
+C {sky130_fd_pr/nfet_01v8.sym} -40 20 0 0 {name=MCB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 20 0 1 {name=MB L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 20 0 0 {name=MT[3:0] L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -60 20 0 0 {name=l2 sig_type=std_logic lab=ENB}
+C {sky130_fd_pr/pfet_01v8.sym} 40 -300 0 0 {name=MCG L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l3 sig_type=std_logic lab=EN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 1 {name=M3 L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=M4 L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -140 0 0 {name=M1 L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -140 0 1 {name=M2 L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -100 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 -100 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MCO L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l6 sig_type=std_logic lab=EN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M6 L=4 W=9.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 -190 0 0 {name=RZ L=90 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -110 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}

@@ -1,22 +1,18 @@
 """The func bench: the whole SAITH macro closed loop, either side of each trip.
 
-SAITH architecture, section 6: func measures its own trips at the corner (the trip deck,
-read by saith.trip), then runs the whole circuit closed loop, with the sequencer as the
-kit's transistors, and counts wrong flags:
-  cool      from EN at rise - 2 C: cool after READY; then forced, and EN cycled: cool after
-            the new READY (review finding DR-9: EN low discards the tripped state);
-  hot       from EN at rise + 2 C: FLAG never drops, READY included;
-  cold_end  from EN at -40 C: cool after READY;
-  hot_end   from EN at 140 C: FLAG never drops;
-  keep      at fall + 2 C: wakes cool, forced for 3 us by TFORCE, released: the loop keeps
-            the tripped state;
-  drop      at fall - 2 C: the same, and the loop drops the state.
-The tripped state is entered by TFORCE (review finding DR-2); a forcing that does not raise
-FLAG is a bench failure, not a count. Each window in which FLAG or READY leaves its
-expected level counts one error. Prints errors, with rise_c and fall_c as measured.
+Cases at this corner's own trips (the trip deck first, read by saith.trip):
+  cool      EN at rise - 2 C: cool after READY; forced, EN cycled: cool after the new READY (DR-9)
+  hot       EN at rise + 2 C: FLAG never drops
+  cold_end  EN at -40 C: cool after READY
+  hot_end   EN at 140 C: FLAG never drops
+  keep      fall + 2 C: forced by TFORCE for 3 us, released: the state is kept
+  drop      fall - 2 C: the same, and the state is dropped
+The tripped state is entered by TFORCE (DR-2); a forcing that does not act is a bench failure.
+Each window in which FLAG or READY leaves its level counts one error. Prints errors.
 
-Run by signoff as a command bench, from the project's root, with SIGNOFF_HEADER (models,
-temperature, supply), SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR (the run's folder).
+A command bench: signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. The trip deck runs
+in SIGNOFF_DIR and each case in SIGNOFF_DIR/CASE, one ngspice worker a case, or SAITH_FUNC_JOBS
+workers where the caller shares the cores.
 """
 
 import concurrent.futures
@@ -176,6 +172,9 @@ def header_at(header, temp):
 
 
 def run_case(case, header, netlist, folder):
+    """One case in a folder of its own (folder/NAME), so that no two ngspice runs share one."""
+    folder = folder / case.name
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"func_{case.name}.sp"
     params = " ".join(f"{name}={value:.9g}" for name, value in case.times.items())
     deck.write_text("\n".join([
@@ -203,6 +202,16 @@ def measure_trips(header, netlist, folder):
     return trip.records("trip", folder)
 
 
+def jobs(count):
+    """ngspice workers: SAITH_FUNC_JOBS where a caller shares the cores (signoff run), else one a case."""
+    text = os.environ.get("SAITH_FUNC_JOBS", "")
+    if not text:
+        return count
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"SAITH_FUNC_JOBS={text!r} is not a positive count")
+    return min(int(text), count)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -214,7 +223,7 @@ def main():
     try:
         trips = measure_trips(header, netlist, folder)
         chosen = cases(trips["rise_c"], trips["fall_c"])
-        workers = int(os.environ.get("SAITH_FUNC_JOBS", "2"))
+        workers = jobs(len(chosen))
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             results = list(pool.map(lambda case: run_case(case, header, netlist, folder), chosen))
     except (BenchError, trip.SweepError) as error:

@@ -111,3 +111,19 @@ def test_header_temperature_is_replaced():
     assert ".temp 113.0000" in func.header_at(text, 113.0)
     with pytest.raises(func.BenchError):
         func.header_at("* no temperature\n", 113.0)
+
+
+def test_workers_one_a_case_unless_the_caller_shares_the_cores(monkeypatch):
+    monkeypatch.delenv("SAITH_FUNC_JOBS", raising=False)
+    assert func.jobs(6) == 6
+    monkeypatch.setenv("SAITH_FUNC_JOBS", "2")
+    assert func.jobs(6) == 2
+    monkeypatch.setenv("SAITH_FUNC_JOBS", "9")
+    assert func.jobs(6) == 6
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "1.5"])
+def test_workers_refuse_a_garbled_count(monkeypatch, text):
+    monkeypatch.setenv("SAITH_FUNC_JOBS", text)
+    with pytest.raises(func.BenchError):
+        func.jobs(6)

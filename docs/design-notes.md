@@ -5,9 +5,12 @@ the run that made them; "scratch" means a plain ngspice deck outside the sign-of
 configuration, written while designing and not kept in the project.
 
 The text of the five xschem schematics was first written by short scripts outside the
-project, which placed each device with its net labels and its size note; the schematics
-are kept and edited as they stand (MD_8 in saith_bias was added by editing the file), so
-no generator belongs with them.
+project, which placed each device with its net labels and its size note. They were redrawn
+as schematics (wires, signal left to right, supplies top and bottom, labels only where a
+net leaves the picture); the new text was written outside the project, by short scripts
+for saith_bias, saith_buf, saith_sense and saith_comp and directly for saith_div. The
+schematics are kept and edited as they stand, so no generator belongs with them. The section "Schematics redrawn" below
+records the netgen run that shows each redrawn netlist equal to the one it replaced.
 
 ## Reference (saith_bias)
 
@@ -69,3 +72,18 @@ no generator belongs with them.
    or never, depending on the step). Not a circuit fault: with 0.5 ns steps, or with
    reltol 1e-4 at any step from 1 to 10 ns, READY rose at 16.5 us, 14.5 us after EN, in
    every trial. Fix: reltol = 1e-4 for every simulation of the configuration.
+
+## Drawn core (layout/saith_core.tcl)
+
+1. **Resistor units lost their implant.** A GDS written in a Magic session after its full
+   DRC (`drc style drc(full)`, `drc check`) had no RPM implant (86/20) on the res_high_po
+   units, so extraction read res_generic_po and LVS failed. Fix: the build only draws and
+   writes the GDS; DRC is signoff's, in sessions of its own.
+2. **Layout drawn at twice its size.** Magic's `box values` reads internal units (0.005 um)
+   but takes lambda (0.01 um) when it sets the box. Fix: every coordinate goes through the
+   script's `um` helper, which gives microns with their unit.
+3. **Devices misplaced in the comparator.** After `magic::gencell`, `cellname list self`
+   names the generator's cell, not the parent. Fix: the comparator's procedure keeps its
+   parent's name and loads it back.
+4. **Latch-up rule LU.3.** The input pair's outer fingers lay more than 15 um from an n-well
+   tap. Fix: n-well taps beside the pair and under it (strapped in local interconnect).

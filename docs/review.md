@@ -13,7 +13,7 @@ signoff/saith.toml`, which CI runs whole; figures are on the schematic (no layou
 | DR-5 | start-up row passes a reference that never started | benches/startup.sp: both records start from the clamped state (EN low for 1 us; the slow ramp from 0 V with uic); settle_us is the run's length when the final I_D is under half its design value (row startup, every corner) | closed |
 | DR-6 | PM budget leaves out the right-half-plane zero; Miller-cap fault would escape | saith_buf has Rz >= 1/gm2 in series with Cc, with gm2 near gm1; planted fault rz_shorted (tests/faults/rz_shorted.patch) fails buffer_pm, checked by signoff run's faults check | closed |
 | DR-7 | centring sensitivity twice too high; fault 1 too thin | trip bench: centred with the diode current (I_D 9/8 of the reference, 0.17 C a percent) and unit counts; fault 1 (x4 mirror slip) comes with the model | open: fault 1 waits for the model |
-| DR-8 | a missing or late VBG reads cool, so FLAG is not fail-safe against it | the late-VBG record for the datasheet is not made yet | open: the recorded case and the datasheet are not written |
+| DR-8 | a missing or late VBG reads cool, so FLAG is not fail-safe against it | recorded case: benches/wake_late_vbg.sp (`make wake-late`, tt, 140 C, schematic): EN before the bandgap, VBG 18.5 us after EN; FLAG falls at READY and stays low 4.96 us, back 19.45 us after EN; the README's pin rule says EN rises only once VBG is valid | open for the datasheet, which is not written; the recorded case is made |
 | DR-9 | model keeps the hysteresis through EN low; the circuit drops it | func bench case cool: forced at rise - 2 C, EN cycled, cool expected after the new READY (tests/test_func.py holds a case that keeps the state, and counts it) | open for the model, which is not written; the circuit's part is closed |
 | DR-10 | model's temperature pin in C where its equations need kelvin | the model | open: the model is not written |
 | DR-11 | power-down budget: logic leakage 1000x high, clock-gate pin low | benches/supply.sp takes both currents from one transient with the clock running (row idd_off, tt) | closed |
