@@ -1,8 +1,6 @@
-* SAITH line bench: the rising trip of saith_afe at both ends of the supply range
-* (SAITH specification, sections 1 and 7; SAITH architecture, section 6). Three copies of
-* the front end, each on its own supply: the corner's, 1.7 V and 1.95 V, the cold state
-* forced by pin. saith.trip reads the sweeps and prints rise_c (the corner's supply),
-* rise_lo_c, rise_hi_c and shift_c, the magnitude of the shift from 1.7 to 1.95 V.
+* SAITH line bench: the rising trip of saith_afe at the corner's supply, 1.7 V and 1.95 V
+* Three front ends, the cold state forced; a coarse sweep (2 C), then one fine sweep (0.02 C) over
+* the three crossings. saith.trip prints rise_c, rise_lo_c, rise_hi_c and shift_c (1.7 to 1.95 V).
 .include afe.cir
 
 Vdd vdd 0 {vdd}
@@ -16,7 +14,7 @@ Xhi vdd_hi 0 trip_hi afe_leg
 .control
 set wr_singlescale
 set wr_vecnames
-dc temp -40 140 1
+dc temp -40 140 2
 wrdata line_coarse.txt v(trip) v(vdd) v(trip_lo) v(vdd_lo) v(trip_hi) v(vdd_hi)
 let half = v(vdd)[0]/2
 meas dc t_nom when v(trip)=$&half rise=1
@@ -37,9 +35,9 @@ end
 if t_hi gt hi
   let hi = t_hi
 end
-let lo = lo - 1.5
-let hi = hi + 1.5
-dc temp $&lo $&hi 0.01
+let lo = lo - 1.2
+let hi = hi + 1.2
+dc temp $&lo $&hi 0.02
 wrdata line_fine.txt v(trip) v(vdd) v(trip_lo) v(vdd_lo) v(trip_hi) v(vdd_hi)
 .endc
 .end

@@ -30,7 +30,8 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
    raised I_D by 7%. Fix: MS L = 1 um.
 6. **Centring.** With I_D at 8/8 of the reference the rising trip at tt was 112.75 C
    (trip bench, tt, 30-sample run). A divider unit moves it about 6 C, too coarse. Fix:
-   a ninth unit MD_8, I_D = 9/8: 114.79 C (trip bench, tt).
+   a ninth unit MD_8 (now MD[8] of the vector MD[8:0]), I_D = 9/8: 114.79 C (trip
+   bench, tt).
 
 ## Buffer (saith_buf)
 
@@ -87,3 +88,48 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
    parent's name and loads it back.
 4. **Latch-up rule LU.3.** The input pair's outer fingers lay more than 15 um from an n-well
    tap. Fix: n-well taps beside the pair and under it (strapped in local interconnect).
+5. **The core's row could not pass with the front end undrawn.** In signoff/saith_core.toml,
+   with saith_bias and saith_buf listed as not drawn (`layout = ""`), core_rise_trip read
+   "saith_bias, saith_buf has no layout yet; met on the schematic" and failed, though the
+   core was extracted (114.46 to 115.30 C; `signoff run signoff/saith_core.toml`, spec).
+   signoff judges a row on extracted netlists only when every analog block that its bench
+   holds is drawn, and the trip bench needs the reference and the buffer around the core.
+   Fix: both drawn too (layout/saith_frontend.tcl), each its own cell.
+
+## Drawn front end (layout/saith_frontend.tcl)
+
+1. **Buffer input pair too far from its tap.** Two 10/2 fingers a device put the pair's far
+   diffusion about 16.4 um from the substrate tap (LU.3). Fix: four 5/2 fingers a device,
+   D A B B A A B B A D, within 15 um.
+
+## Schematics redrawn
+
+The five leaf schematics were redrawn (wires, signal left to right, VDD at the top and VSS
+at the bottom, matched pairs and mirrors symmetric, labels only where a net leaves the
+picture, each size note beside its device). Unit devices became xschem vector instances
+(RT[1:44], RH[1:13], RB[1:43], RD[1:4] in saith_div; M3[7:0], M4[7:0], M2[7:0], MD[8:0],
+MBN[3:0] in saith_bias; MT[3:0] in saith_buf); the netlist still gives each unit its own
+instance. Nets inside saith_bias and saith_buf that carry no label now take xschem's own
+names (net1, ...); no bench probes them.
+
+Run: each new netlist (make, build/cells/NAME.spice) against the one it replaces (written
+from the schematics of the first cut, commit 4fe8c84), both with their `**.subckt` and
+`**.ends` lines uncommented:
+
+    netgen -batch lvs "old.NAME.spice NAME" "new.NAME.spice NAME" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl out.NAME.txt
+
+| cell | netgen's last line |
+|---|---|
+| saith_bias | Final result: Circuits match uniquely. |
+| saith_buf | Final result: Circuits match uniquely. |
+| saith_sense | Final result: Circuits match uniquely. |
+| saith_div | Final result: Circuits match uniquely. |
+| saith_comp | Final result: Circuits match uniquely. |
+
+netgen merges parallel and series units before it compares; a line-by-line comparison of
+every device's model and parameters (junction areas included), with the vector names
+written back as plain ones, found them equal too (53, 17, 1, 105 and 19 devices).
+
+One slip met on the way: xschem's SVG export without the kit's xschemrc
+(`--rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc`) draws every kit symbol as a
+missing one; the renders used to check the drawings were made with it.

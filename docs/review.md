@@ -1,8 +1,10 @@
 # SAITH review table
 
-The findings of the SAITH design review of the plan (DR-1 to DR-11), each with the test
-or run that closes it, or open with its reason. "signoff run" is `signoff run
-signoff/saith.toml`, which CI runs whole; figures are on the schematic (no layout yet).
+The findings of the SAITH design review of the plan (DR-1 to DR-13) and of the review of
+the first cut (FC-1 to FC-4), each with the test or run that closes it, or open with its
+reason. "signoff run" is `signoff run signoff/saith.toml`, which CI runs whole. Figures
+named "schematic" come from the first cut (commit 4fe8c84); the others are on the drawn
+and extracted analog blocks.
 
 | id | finding | closed by | state |
 |---|---|---|---|
@@ -17,3 +19,9 @@ signoff/saith.toml`, which CI runs whole; figures are on the schematic (no layou
 | DR-9 | model keeps the hysteresis through EN low; the circuit drops it | func bench case cool: forced at rise - 2 C, EN cycled, cool expected after the new READY (tests/test_func.py holds a case that keeps the state, and counts it) | open for the model, which is not written; the circuit's part is closed |
 | DR-10 | model's temperature pin in C where its equations need kelvin | the model | open: the model is not written |
 | DR-11 | power-down budget: logic leakage 1000x high, clock-gate pin low | benches/supply.sp takes both currents from one transient with the clock running (row idd_off, tt) | closed |
+| DR-12 | fault 1 as first planned (four times the diode current) puts the trip near 140 C, past the sweep | fault 1 becomes a quarter of the current (rise about 90 C); it comes with the model | open: fault 1 comes with the model |
+| DR-13 | the model's state had no TFORCE term and no way to sweep its hot state | the model's equations (architecture, section 7) and its bench's keep and drop cases | open: the model is not written |
+| FC-1 | the leaf schematics were grids of devices with a label on every pin and no wire, size notes over the devices' labels | the five leaf cells redrawn as schematics; netgen shows each new netlist equal to the one it replaced (SAITH design notes, "Schematics redrawn") | closed |
+| FC-2 | the README said that the res corner cancels in V_D without saying that it rests on the kit moving the p+ diffusion with the poly | the README's paragraph on the ratio-set threshold; the crossing study's poly-alone corners (study/crossings.toml, `make study-cross`; SAITH design notes, "Crossing study") | closed |
+| FC-3 | `make tt`, the main job, took 5 min 28 s on a fresh clone and printed nothing until the end: it ran the 30-sample mismatch run | `make tt` runs the whole macro at typical without mismatch (`--samples 0`); the mismatch run is `make mismatch` | closed |
+| FC-4 | the func bench ran two ngspice workers in one run folder | saith/func.py runs each case in a folder of its own, one worker a case, or SAITH_FUNC_JOBS where the caller shares the cores (tests/test_func.py) | closed |
