@@ -71,22 +71,33 @@ proc mos {name model w l cx cy gate} {
     select cell $name
     delete
     # place again so that the diffusion centre lands on (cx, cy)
-    set s 0.005
-    set dxc [expr {([lindex $db 0] + [lindex $db 2]) / 2.0 - [lindex $bb 0]}]
-    set dyc [expr {([lindex $db 1] + [lindex $db 3]) / 2.0 - [lindex $bb 1]}]
-    set llx [expr {round($cx / $s - $dxc)}]
-    set lly [expr {round($cy / $s - $dyc)}]
-    set u [format %.3fum [expr {$llx * $s}]]; set v [format %.3fum [expr {$lly * $s}]]
+    lassign [centre_on $bb $db $cx $cy] u v ox oy
     box $u $v $u $v
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 0 {*}$gc
-    set ox [expr {($llx - [lindex $bb 0]) * $s}]
-    set oy [expr {($lly - [lindex $bb 1]) * $s}]
-    lassign [lmap v $db {expr {$v * $s}}] dx1 dy1 dx2 dy2
-    lassign [lmap v $pb {expr {$v * $s}}] px1 py1 px2 py2
-    set dx1 [expr {$dx1 + $ox}]; set dx2 [expr {$dx2 + $ox}]; set dy1 [expr {$dy1 + $oy}]; set dy2 [expr {$dy2 + $oy}]
-    set px1 [expr {$px1 + $ox}]; set px2 [expr {$px2 + $ox}]; set py1 [expr {$py1 + $oy}]; set py2 [expr {$py2 + $oy}]
-    # generator: 0.23 um metal1 contact columns 0.03 um inside the diffusion ends;
-    # gate pad = poly contact grown by 0.06 (x) and 0.03 (y)
+    return [mos_terms [shifted $db $ox $oy] [shifted $pb $ox $oy]]
+}
+
+# Where to put a cell's lower-left corner (bb its box, in internal units) so that the box db
+# inside it is centred on (cx, cy) um: {x y ox oy}, x and y with their unit for `box`, and ox
+# and oy the shift in um that takes the cell's own coordinates to the placed ones.
+proc centre_on {bb db cx cy} {
+    set s 0.005
+    set llx [expr {round($cx / $s - (([lindex $db 0] + [lindex $db 2]) / 2.0 - [lindex $bb 0]))}]
+    set lly [expr {round($cy / $s - (([lindex $db 1] + [lindex $db 3]) / 2.0 - [lindex $bb 1]))}]
+    return [list [format %.3fum [expr {$llx * $s}]] [format %.3fum [expr {$lly * $s}]] \
+        [expr {($llx - [lindex $bb 0]) * $s}] [expr {($lly - [lindex $bb 1]) * $s}]]
+}
+# a box in internal units, in um and shifted by (ox, oy)
+proc shifted {b ox oy} {
+    lassign [lmap v $b {expr {$v * 0.005}}] x1 y1 x2 y2
+    return [list [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]]
+}
+# A placed transistor's metal1 terminals from its diffusion and gate contact boxes (um): the
+# generator's 0.23 um contact columns 0.03 um inside the diffusion's ends, and the gate pad, the
+# poly contact grown by 0.06 (x) and 0.03 (y).
+proc mos_terms {db pb} {
+    lassign $db dx1 dy1 dx2 dy2
+    lassign $pb px1 py1 px2 py2
     return [dict create \
         S [list [expr {$dx1+0.03}] $dy1 [expr {$dx1+0.26}] $dy2] \
         D [list [expr {$dx2-0.26}] $dy1 [expr {$dx2-0.03}] $dy2] \

@@ -1,14 +1,14 @@
 # saith_core: the drawn core of SAITH (SAITH architecture, sections 3 and 4): the divider with its
 # hysteresis switch, the pnp sensor and the comparator, from the sky130A kit's own devices.
-# Run by make in build/layout:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/saith_core.tcl
+# Run by make in build/layout/core:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/saith_core.tcl
 # Writes saith_core.gds (and the .mag cells) and prints each divider group's centroid offset.
 # Ports, in the order of spice/saith_core.spice: VDD VSS EN I_D I_BP VA HYST TRIP.
 
 source [file join [file dirname [info script]] draw.tcl]
 
 # saith_div: the divider's 100 res_high_po_1p41 units in one common-centroid array, and the
-# hysteresis switch MSW. Magic Tcl (sky130A); defines draw_saith_div, helpers prefixed div_.
+# hysteresis switch MSW; draw_saith_div draws the cell, its own helpers are prefixed div_.
 # Ports, in the schematic's order: VA TAP HYST VSS.
 
 # Group of each unit position, top row first. T = R_top (VA-H, 44), H = R_hyst (H-TAP, 13),
@@ -448,7 +448,7 @@ proc draw_saith_comp {} {
 
 proc draw_saith_core {} {
     draw_saith_div                  ;# (0, 0) to (65.5, 106.26)
-    draw_saith_comp                       ;# (0, 0) to (56.0, 34.6)
+    draw_saith_comp                 ;# (0, 0) to (56.0, 34.6)
     load saith_core
     set xc 77.0                     ;# comparator's left edge
     set xq 68.0; set yq 17.0        ;# pnp's lower-left corner (a 6.7 um square)

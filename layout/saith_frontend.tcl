@@ -98,33 +98,21 @@ proc bias_dev {model args} {
 proc bias_put {key name cx cy} {
     global bias_geo
     lassign $bias_geo($key) def bb db pb
-    set s 0.005
-    set dxc [expr {([lindex $db 0] + [lindex $db 2]) / 2.0 - [lindex $bb 0]}]
-    set dyc [expr {([lindex $db 1] + [lindex $db 3]) / 2.0 - [lindex $bb 1]}]
-    set llx [expr {round($cx / $s - $dxc)}]
-    set lly [expr {round($cy / $s - $dyc)}]
-    set u [format %.3fum [expr {$llx * $s}]]; set v [format %.3fum [expr {$lly * $s}]]
+    lassign [centre_on $bb $db $cx $cy] u v ox oy
     box $u $v $u $v
     getcell $def
     identify $name
-    set ox [expr {($llx - [lindex $bb 0]) * $s}]
-    set oy [expr {($lly - [lindex $bb 1]) * $s}]
-    lassign [lmap v $db {expr {$v * $s}}] dx1 dy1 dx2 dy2
-    lassign [lmap v $pb {expr {$v * $s}}] px1 py1 px2 py2
-    set dx1 [expr {$dx1 + $ox}]; set dx2 [expr {$dx2 + $ox}]; set dy1 [expr {$dy1 + $oy}]; set dy2 [expr {$dy2 + $oy}]
-    set px1 [expr {$px1 + $ox}]; set px2 [expr {$px2 + $ox}]; set py1 [expr {$py1 + $oy}]; set py2 [expr {$py2 + $oy}]
+    set db [shifted $db $ox $oy]
+    set pb [shifted $pb $ox $oy]
     if {[string match *res* $key]} {
         # heads: metal1 0.05 inside the contact poly, from its ends to the body
+        lassign $db dx1 dy1 dx2 dy2
+        lassign $pb - py1 - py2
         return [dict create \
             B [list [expr {$dx1+0.05}] [expr {$dy1+0.03}] [expr {$dx2-0.05}] [expr {$py1-0.03}]] \
             T [list [expr {$dx1+0.05}] [expr {$py2+0.03}] [expr {$dx2-0.05}] [expr {$dy2-0.03}]]]
     }
-    # generator: 0.23 um metal1 contact columns 0.03 um inside the diffusion ends;
-    # gate pad = poly contact grown by 0.06 (x) and 0.03 (y)
-    return [dict create \
-        S [list [expr {$dx1+0.03}] $dy1 [expr {$dx1+0.26}] $dy2] \
-        D [list [expr {$dx2-0.26}] $dy1 [expr {$dx2-0.03}] $dy2] \
-        G [list [expr {$px1-0.06}] [expr {$py1-0.03}] [expr {$px2+0.06}] [expr {$py2+0.03}]]]
+    return [mos_terms $db $pb]
 }
 
 # A dummy MOS: metal1 over both contact columns and the gate pad (all one net).

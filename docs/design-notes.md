@@ -73,6 +73,16 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
    or never, depending on the step). Not a circuit fault: with 0.5 ns steps, or with
    reltol 1e-4 at any step from 1 to 10 ns, READY rose at 16.5 us, 14.5 us after EN, in
    every trial. Fix: reltol = 1e-4 for every simulation of the configuration.
+3. **Sign-off too slow on the extracted blocks.** The first whole `signoff run
+   signoff/saith.toml` with all three analog blocks extracted took 41 min (220 CPU-minutes,
+   beside a study run); a trip deck took about 5 min. Cause: with the kit's ngspice
+   settings (ngbehavior hsa), every point of a temperature sweep failed its direct Newton
+   try and was solved by gmin stepping (900 of the trip deck's 964 points), and the
+   sweeps stepped 1 C and 0.01 C. Fix: the option noopiter (straight to gmin stepping; on
+   a 31-point sweep the same solutions to the last digit in 3.5 s against 6.5 s), and
+   sweeps of 2 C then 0.02 C within 1.2 C of the coarse crossing (484 points). The trip
+   deck takes 35 s at tt, the whole run 16 min (`signoff run signoff/saith.toml`, 957 s),
+   and the trips move by at most 0.01 C.
 
 ## Drawn core (layout/saith_core.tcl)
 
@@ -133,3 +143,61 @@ written back as plain ones, found them equal too (53, 17, 1, 105 and 19 devices)
 One slip met on the way: xschem's SVG export without the kit's xschemrc
 (`--rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc`) draws every kit symbol as a
 missing one; the renders used to check the drawings were made with it.
+
+## Crossing study
+
+Run once, outside CI: `make study-cross` (study/crossings.toml: `signoff sim
+study/crossings.toml trip pm startup wake -j 3`). Two runs: on the schematics as they
+stood before the layout (commit 4fe8c84 with the redrawn schematics; the estimated wire
+loads of the core in place), and on the drawn and extracted blocks (commit 14b20e7; trip
+sweeps of 1 C and 0.01 C, before the change in "Benches" above). ss carries res and cap
+high and ff low unless the corner's name says otherwise; sf and fs carry them typical.
+wake runs at -40 and 140 C at every corner, and the trip bench sweeps temperature, so
+corners that differ only in temperature repeat those figures.
+
+Extracted blocks (rise, fall, hyst in C; pm the worse HYST state in deg; startup settle_us;
+wake correct_us and settle_to_ready_us at -40 / 140 C, in us):
+
+| corner | rise | fall | hyst | pm | startup | wake | settled before READY |
+|---|---|---|---|---|---|---|---|
+| ss 1.95 V -40 C | 115.67 | 75.825 | 39.84 | 90.9 | 0.99 | 14.50 / 14.50 | 11.1 / 12.6 |
+| ss 1.95 V 140 C | 115.67 | 75.825 | 39.84 | 76.3 | 0.74 | 14.50 / 14.50 | 11.1 / 12.6 |
+| ss 1.7 V 140 C | 115.30 | 75.585 | 39.71 | 76.2 | 0.75 | 14.50 / 14.50 | 10.6 / 12.5 |
+| ff 1.7 V 140 C | 114.08 | 74.535 | 39.55 | 62.5 | 0.59 | 14.50 / 14.50 | 12.0 / 13.2 |
+| ff 1.95 V -40 C | 114.45 | 74.775 | 39.68 | 77.1 | 0.76 | 14.50 / 14.50 | 12.3 / 13.2 |
+| sf 1.7 V -40 C | 113.88 | 74.045 | 39.83 | 88.5 | 1.24 | 14.50 / 14.50 | 11.2 / 12.8 |
+| sf 1.7 V 140 C | 113.88 | 74.045 | 39.83 | 73.5 | 0.67 | 14.50 / 14.50 | 11.2 / 12.8 |
+| fs 1.7 V -40 C | 114.50 | 75.315 | 39.19 | 79.3 | 1.03 | 14.50 / 14.50 | 11.5 / 12.9 |
+| fs 1.7 V 140 C | 114.50 | 75.315 | 39.19 | 66.7 | 0.66 | 14.50 / 14.50 | 11.5 / 12.9 |
+| ss 1.7 V -40 C, res and cap low | 114.95 | 75.405 | 39.55 | 80.9 | 1.04 | 14.50 / 14.50 | 11.8 / 13.1 |
+| ff 1.95 V 140 C, res and cap high | 114.80 | 75.025 | 39.77 | 74.0 | 0.79 | 14.50 / 14.50 | 11.2 / 12.7 |
+| tt, poly alone high (sw_func_rdp 1.0) | 112.53 | 72.955 | 39.58 | 82.3 | 0.87 | 14.50 / 14.50 | 10.9 / 12.6 |
+| tt, poly alone low (sw_func_rdp 1.0) | 117.69 | 77.775 | 39.91 | 71.8 | 0.71 | 14.50 / 14.50 | 12.1 / 13.2 |
+
+Schematics (same columns):
+
+| corner | rise | fall | hyst | pm | startup | wake |
+|---|---|---|---|---|---|---|
+| ss 1.95 V -40 C | 115.61 | 75.795 | 39.82 | 93.3 | 0.78 | 14.50 / 14.50 |
+| ss 1.95 V 140 C | 115.61 | 75.795 | 39.82 | 79.3 | 0.57 | 14.50 / 14.50 |
+| ss 1.7 V 140 C | 115.25 | 75.555 | 39.69 | 79.1 | 0.59 | 14.50 / 14.50 |
+| ff 1.7 V 140 C | 114.05 | 74.525 | 39.52 | 65.9 | 0.47 | 13.50 / 14.50 |
+| ff 1.95 V -40 C | 114.42 | 74.775 | 39.64 | 80.1 | 0.60 | 14.50 / 14.50 |
+| sf 1.7 V -40 C | 113.84 | 74.035 | 39.81 | 91.1 | 0.98 | 14.50 / 14.50 |
+| sf 1.7 V 140 C | 113.84 | 74.035 | 39.81 | 76.6 | 0.54 | 14.50 / 14.50 |
+| fs 1.7 V -40 C | 114.39 | 75.285 | 39.11 | 82.0 | 0.82 | 14.50 / 14.50 |
+| fs 1.7 V 140 C | 114.39 | 75.285 | 39.11 | 69.7 | 0.52 | 14.50 / 14.50 |
+| ss 1.7 V -40 C, res and cap low | 114.91 | 75.375 | 39.53 | 83.7 | 0.81 | 14.50 / 14.50 |
+| ff 1.95 V 140 C, res and cap high | 114.77 | 75.015 | 39.75 | 76.9 | 0.64 | 14.50 / 14.50 |
+| tt, poly alone high | 112.50 | 72.935 | 39.56 | 85.0 | 0.68 | 14.50 / 14.50 |
+| tt, poly alone low | 117.64 | 77.765 | 39.87 | 75.0 | 0.56 | 14.50 / 14.50 |
+
+Every figure meets its row's limit at every crossing, so no block was mended and no
+crossing stands in signoff/pending. The least margins: the buffer's 62.5 deg at ff, 1.7 V,
+140 C (row 55 deg); the start-up's 1.24 us at sf, 1.7 V, -40 C (row 5 us). The poly alone
+moves the rising trip by -2.3 and +2.9 C about tt (114.83 C), against -0.12 and +0.22 C
+for the kit's res corner, which moves the pnp with the poly (`make study-res`).
+
+Noticed and not analysed: in the schematic run at ff, 1.7 V, -40 C, READY rose 13.5 us
+after EN, one clock early, where every other run gives 14.5 us; the extracted run at that
+corner gives 14.5 us. It is within the wake budget (READY at 14 us +/- 1 clock).
