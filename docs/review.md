@@ -23,5 +23,5 @@ and extracted analog blocks.
 | DR-13 | the model's state had no TFORCE term and no way to sweep its hot state | the model's equations (architecture, section 7) and its bench's keep and drop cases | open: the model is not written |
 | FC-1 | the leaf schematics were grids of devices with a label on every pin and no wire, size notes over the devices' labels | the five leaf cells redrawn as schematics; netgen shows each new netlist equal to the one it replaced (SAITH design notes, "Schematics redrawn") | closed |
 | FC-2 | the README said that the res corner cancels in V_D without saying that it rests on the kit moving the p+ diffusion with the poly | the README's paragraph on the ratio-set threshold; the crossing study's poly-alone corners (study/crossings.toml, `make study-cross`; SAITH design notes, "Crossing study") | closed |
-| FC-3 | `make tt`, the main job, took 5 min 28 s on a fresh clone and printed nothing until the end: it ran the 30-sample mismatch run | `make tt` runs the whole macro at typical without mismatch (`--samples 0`) and took 195 s on a built tree, the blocks extracted, printing each bench's figures as it ends; the mismatch run is `make mismatch` | closed |
+| FC-3 | `make tt`, the main job, took 5 min 28 s on a fresh clone and printed nothing until the end: it ran the 30-sample mismatch run | `make tt` runs the whole macro at typical without mismatch (`--samples 0`) and took 195 s on a built tree, the blocks extracted; the mismatch run is `make mismatch` | closed |
 | FC-4 | the func bench ran two ngspice workers in one run folder | saith/func.py runs each case in a folder of its own, one worker a case, or SAITH_FUNC_JOBS where the caller shares the cores (tests/test_func.py) | closed |
