@@ -1,7 +1,11 @@
 * SAITH pm bench: phase margin of the bandgap buffer's loop, divider and comparator on VA
-* Loop broken between VA and VFB by Vinj (0 V DC, 1 V AC); T = -v(va)/v(vfb), once a HYST state.
-* Prints pm_deg (signoff judges the worse) and ugf_mhz. A loop that never crosses unity fails.
-.param hyst=0
+* Loop broken between VA and VFB by Middlebrook's two injections, once a HYST state: a series
+* voltage Vinj (Tv = -v(va)/v(vfb)), then a shunt current Iinj into VA (Ti = i_driver/i_load, the
+* injected current's parts into the buffer's output and into the loop's open end);
+* T = (Tv Ti - 1)/(Tv + Ti + 2). Prints pm_deg (signoff judges the worse) and ugf_mhz, and writes
+* T's magnitude and phase for the datasheet (pm_cold.txt, pm_hot.txt). A loop that never crosses
+* unity fails.
+.param hyst=0 vac=1 iac=0
 
 Vdd vdd 0 {vdd}
 * EN high through a logic output's resistance
@@ -16,8 +20,9 @@ Rh hyst_s hyst 1k
 xbias vdd 0 en i_d i_bn i_bp saith_bias
 xbuf vdd 0 en i_bn vbg vfb va saith_buf
 xcore vdd 0 en i_d i_bp va hyst trip saith_core
-* loop broken: VFB = VA + Vinj
-Vinj vfb va DC 0 AC 1
+* loop broken: VFB = VA + Vinj (voltage injection); Iinj into VA (current injection)
+Vinj vfb va DC 0 AC {vac}
+Iinj 0 va DC 0 AC {iac}
 * estimated wire loads of saith_afe (not drawn yet)
 cw_va va 0 15f
 cw_id i_d 0 15f
@@ -26,26 +31,53 @@ cw_ibp i_bp 0 15f
 
 .control
 set num_threads=1
-save va vfb
-* cold state
+save va vfb i(vinj)
+set wr_singlescale
+set wr_vecnames
+* cold state: voltage injection, then current injection
 ac dec 50 1k 1g
-let t0 = -v(va)/v(vfb)
+let tv = -v(va)/v(vfb)
+set pv = $curplot
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 50 1k 1g
+* i(vinj) flows from VFB through Vinj into VA: the open end draws -i(vinj), the buffer the rest
+let ix = -i(vinj)
+let ti = (1 - ix)/ix
+let tv = {$pv}.tv
+let t0 = (tv*ti - 1)/(tv + ti + 2)
 let ph0 = 180/pi*cph(t0)
 meas ac ugf0 when vdb(t0)=0 fall=1
 meas ac phu0 find ph0 at=ugf0
 let pm_deg = 180 + phu0
 let ugf_mhz = ugf0/1e6
 print pm_deg ugf_mhz
+let t0_db = db(t0)
+wrdata pm_cold.txt t0_db ph0
 * hot state
 alterparam hyst=1
+alterparam vac=1
+alterparam iac=0
 reset
 ac dec 50 1k 1g
-let t1 = -v(va)/v(vfb)
+let tv = -v(va)/v(vfb)
+set pv = $curplot
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 50 1k 1g
+let ix = -i(vinj)
+let ti = (1 - ix)/ix
+let tv = {$pv}.tv
+let t1 = (tv*ti - 1)/(tv + ti + 2)
 let ph1 = 180/pi*cph(t1)
 meas ac ugf1 when vdb(t1)=0 fall=1
 meas ac phu1 find ph1 at=ugf1
 let pm_deg = 180 + phu1
 let ugf_mhz = ugf1/1e6
 print pm_deg ugf_mhz
+let t1_db = db(t1)
+wrdata pm_hot.txt t1_db ph1
 .endc
 .end

@@ -24,6 +24,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import wrdata
+
 SCALE = "temp-sweep"
 TRIP = "v(trip)"
 
@@ -34,34 +36,9 @@ class SweepError(ValueError):
 
 def read_sweep(path, column=TRIP, supply="v(vdd)"):
     """(temperatures, the column, the supply column) of one wrdata file, as numpy arrays."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path}: no such sweep file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise SweepError(f"{path}: the sweep is empty")
-    names = [name.lower() for name in lines[0]]
-    for wanted in (SCALE, column, supply):
-        if wanted not in names:
-            raise SweepError(f"{path}: no column {wanted!r} (the header has {' '.join(names)})")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise SweepError(f"{path}, line {number}: {len(words)} values for {len(names)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise SweepError(f"{path}, line {number}: a value that is not a number: {' '.join(words)}") from None
-    if len(rows) < 2:
-        raise SweepError(f"{path}: {len(rows)} rows of numbers, too few for a sweep")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise SweepError(f"{path}: a value that is not finite")
-    temps = table[:, names.index(SCALE)]
-    if np.any(np.diff(temps) <= 0):
-        bad = int(np.argmax(np.diff(temps) <= 0)) + 3
-        raise SweepError(f"{path}, line {bad}: temperature does not rise ({temps[bad - 3]:g} then {temps[bad - 2]:g})")
-    return temps, table[:, names.index(column)], table[:, names.index(supply)]
+    data = wrdata.read(path, [column, supply], SweepError, what="sweep file", scale=SCALE,
+                       scale_name="temperature")
+    return data[SCALE], data[column.lower()], data[supply.lower()]
 
 
 def crossing(temps, values, level, rising=True, where="sweep"):

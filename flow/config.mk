@@ -1,0 +1,33 @@
+# saith_seq through the kit's stock OpenROAD-flow-scripts (sky130hd), run by flow/run.sh:
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
+# The flow's `make lvs` fails as installed (its deck cannot read a resistor of the cells'
+# CDL): it is not run here; signoff runs DRC and LVS.
+SAITH_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+SAITH_ROOT := $(patsubst %/,%,$(dir $(SAITH_FLOW)))
+SAITH_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = saith_seq
+export DESIGN_NICKNAME = saith_seq
+export PLATFORM        = sky130hd
+
+# rtl/saith_seq.sv uses SystemVerilog (logic, always_ff, W'(N) casts): the slang front end,
+# as syn/saith_seq.ys does. The kit's clock gate is a Liberty cell, read as a black box.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(SAITH_ROOT)/rtl/saith_seq.sv
+export SDC_FILE           = $(SAITH_FLOW)/constraint.sdc
+
+# Two corners, repaired together. Slow: ss -40 C 1.60 V, below the macro's 1.7 V floor
+# (the kit has no slow view at 1.7 V), so pessimistic. Fast: ff -40 C 1.95 V, the kit's
+# fastest view at the macro's 1.95 V ceiling (faster than ff 100 C 1.95 V for hold).
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(SAITH_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES  = $(SAITH_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# About 40 cells with the flow's port buffers: a fixed 60 um square, large enough for two
+# met4 and met5 power straps (27 um pitch) and the seven pins.
+export DIE_AREA  = 0 0 60 60
+export CORE_AREA = 10.12 10.88 50.14 49.92
+export PLACE_DENSITY = 0.5
+
+export OR_SEED = 1

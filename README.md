@@ -12,8 +12,10 @@ The analog blocks are drawn in Magic from the kit's own devices: the core (senso
 divider with its hysteresis switch, comparator) as one layout, and the reference and the
 buffer each as its own cell. Every bench simulates their extracted netlists; the
 estimated wire loads between the blocks stay until the blocks are placed together. The
-sequencer runs as the kit's standard cells from their SPICE netlists. The model, the
-logic's own bench and its flow are not written yet (see "Open items").
+sequencer runs as the kit's standard cells from their SPICE netlists. A Verilog-A model,
+fitted at each corner to the blocks' transistor simulations, stands in for records too long
+for the transistors; the sequencer has its own self-checking bench and reset test in Icarus,
+and goes through the kit's OpenROAD flow. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -89,7 +91,7 @@ set their own temperatures.
 | hysteresis | >= 25 C | 39.74 C | 39.70 C | 39.68 C | 39.70 / 39.69 / 39.64 | trip |
 | trip_sigma_rise (30 samples, tt) | <= 2.5 C | 0.95 C | | | 1.27 | trip, mismatch |
 | trip_sigma_fall (30 samples, tt) | <= 2.5 C | 0.99 C | | | 1.34 | trip, mismatch |
-| buffer_pm, worse HYST state | >= 55 deg | 77.7 deg | 90.5 deg | 62.5 deg | 80.5 / 92.9 / 66.0 | pm |
+| buffer_pm, worse HYST state | >= 55 deg | 73.8 deg | 87.6 deg | 57.7 deg | 80.5 / 92.9 / 66.0 (voltage injection alone) | pm |
 | idd_on (tt, 27 C) | <= 40 uA | 12.79 uA | | | 12.79 | supply |
 | idd_off (tt, 27 C) | <= 200 nA | 9.66 nA | | | 9.59 | supply |
 | wake (correct_us), worse of -40 and 140 C | <= 20 us | 14.50 us | 14.50 us | 14.50 us | 14.50 / 14.50 / 14.50 | wake |
@@ -97,26 +99,44 @@ set their own temperatures.
 | startup (settle_us) | <= 5 us | 0.79 us | 1.28 us | 0.61 us | 0.62 / 1.01 / 0.48 | startup |
 | rise_trip_tight (stretch) | 110-120 C | 114.83 C | 115.29 C | 114.45 C | 114.79 / 115.25 / 114.42 | trip |
 | supply_shift (stretch) | <= 1 C | 0.38 C | 0.38 C | 0.36 C | 0.37 / 0.37 / 0.37 | line |
-| model agreement, logic bench, reset test, flow | | | | | | not built |
+| model_agreement (model.trip_err_c) | <= 1.5 C | 0.08 C | 0.25 C | 0.08 C | - | model |
+| logic_bench (logic.failures, of 1463 checks) | 0 | 0 | | | - | logic |
+| logic_reset (logic.reset_unknowns) | 0 | 0 | | | - | logic |
+| flow_setup, flow_hold (worse of slow and fast) | >= 0 ns | 596.9 ns, 0.147 ns | | | - | flow |
+| flow_violations | 0 | 0 | | | - | flow |
 
-Beside the rows, from the same run: buffer phase margin in the other HYST state 81.6 /
-93.4 / 67.7 deg, unity gain 2.00 / 1.70 / 2.31 MHz (tt / ss_cold / ff_hot); the front end
+Beside the rows, from the same run: buffer phase margin in the other HYST state 78.0 /
+90.7 / 63.1 deg, unity gain 2.10 / 1.77 / 2.45 MHz (tt / ss_cold / ff_hot; the pm bench breaks
+the loop by Middlebrook's two injections, where the first cut's used a voltage injection alone,
+which read the margin up to 5 deg high: SAITH design notes, "Benches"); the front end
 is settled 10.6 us or more before READY in every wake run (ss_cold, -40 C, the slowest,
 where VA is within 1 mV 3.92 us after EN); READY comes 14.50 us after EN. The mismatch
 sigma fell from 1.27 to 0.95 C with the layout; the extracted netlists hold the pairs as
 separate fingers, each with its own draw, and the change was not analysed further. The
 trip sweeps step 0.02 C, so each trip reads to about +/-0.01 C.
 
-Planted faults, each caught by signoff's faults check in the same runs: rz_shorted (the
-nulling resistor shorted, in the buffer's schematic and layout alike) takes buffer_pm to
-21.7 deg at tt (39.2 at ss_cold, -1.3 at ff_hot); unit_in_wrong_group (one divider unit
-contacted into R_bot instead of R_top) fails LVS: R_top 516 um against 528, R_bot 528
-against 516.
+The model's trips against the transistors' (model bench, model less transistors): rising
+114.75 / 115.04 / 114.46 C against 114.83 / 115.29 / 114.45 C, falling 75.15 / 75.80 / 74.69 C
+against 75.09 / 75.59 / 74.77 C; func's six closed-loop cases on the model, keep and drop
+included, give no wrong flag at any corner. The flow's slacks are those of the fast corner for
+hold (ff, -40 C, 1.95 V; 0.616 ns at the slow one) and of the slow one for setup (ss, -40 C,
+1.60 V; 598.4 ns at the fast one).
+
+Planted faults, each caught by signoff's faults check in the same runs:
+- fault 1, mirror_quarter (the diode mirror cut from nine units to two, in the reference's
+  schematic and layout alike): rise_trip 90.21 / 90.61 / 89.91 C; on the model bench the
+  model's rising trip follows, 90.09 C at tt (SAITH design notes, "Model");
+- fault 2, rz_shorted (the nulling resistor shorted, in the buffer's schematic and layout
+  alike): buffer_pm 19.0 / 36.6 / -1.0 deg;
+- fault 3, unit_in_wrong_group (one divider unit contacted into R_bot instead of R_top), in
+  signoff/saith_core.toml: LVS fails, R_top 516 um against 528, R_bot 528 against 516;
+- fault 4, blanking_off_by_one (the blanking compare reads 13 for 12): logic_bench counts 14
+  failures, READY a clock late at every wake.
 
 Recorded case (review finding DR-8; `make wake-late`, bench wake_late_vbg, tt, 140 C, on
-the first cut's schematic): with EN raised before the bandgap and VBG arriving 18.5 us
-after EN, FLAG falls at READY (14.5 us) and stays low for 4.96 us, until 19.45 us after
-EN. A missing VBG reads cool: FLAG is fail-safe against EN low, not ready, a dead
+the extracted blocks): with EN raised before the bandgap and VBG arriving 18.5 us after EN,
+FLAG falls at READY (14.50 us) and stays low for 5.04 us, until 19.54 us after EN (4.96 us
+on the first cut's schematic). A missing VBG reads cool: FLAG is fail-safe against EN low, not ready, a dead
 reference and TFORCE, not against a missing bandgap, hence the rule that EN rises only
 once VBG is valid.
 
@@ -162,10 +182,11 @@ table, on the schematics and on the extracted blocks, is in the SAITH design not
 ## Using it
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), xschem,
-ngspice, Yosys, Magic, Netgen, KLayout, Python 3 with numpy and pytest, and the sky130A
-kit under $PDK_ROOT. `signoff` judges what the project builds; its last line is the
-verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
-stands in signoff/pending, as it does now for signoff/saith.toml.
+ngspice, Yosys, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with numpy, pytest and matplotlib, and the
+sky130A kit under $PDK_ROOT (Verilator only for `make lint`). `signoff` judges what the
+project builds; its last line is the verdict, and only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN would mean that all that failed stands in signoff/pending.
 
 The main job, the whole macro at typical without mismatch (trip, release and wake
 figures, and the closed-loop function):
@@ -181,8 +202,10 @@ signoff/:
 These install the Python packages they import (requirements.txt) first. `bash .ci/run`
 also installs make and patch where they are missing. Other targets: `make` (build only:
 xschem netlists into build/cells, the layouts into build/layout, the sequencer's gate
-netlist into build/seq), `make layout-png` (the layout's picture), `make study-res`,
-`make study-cross`, `make wake-late`, `make clean`. While designing, one bench at one
+netlist into build/seq, the model into build/model), `make layout-png` (the layout's
+picture), `make datasheet` (the datasheet's plots and the noise estimate, about 22 min),
+`make thermal` (the model's thermal record), `make logic`, `make flow`, `make lint`,
+`make study-res`, `make study-cross`, `make wake-late`, `make clean`. While designing, one bench at one
 corner: `signoff sim signoff/saith.toml BENCH --corner tt --samples 0`.
 
 ## Layout of the tree
@@ -193,18 +216,20 @@ corner: `signoff sim signoff/saith.toml BENCH --corner tt --samples 0`.
 | spice/ | the levels above, hand-written SPICE: saith_core (drawn), saith_afe and saith (with estimated wire loads) |
 | layout/ | Magic Tcl: saith_core.tcl (the core), saith_frontend.tcl (reference and buffer), draw.tcl (their shared drawing helpers); plot_layout.py (the picture) |
 | rtl/, syn/ | the sequencer (SystemVerilog) and its Yosys script; saith/seqnet.py writes its SPICE |
-| benches/ | ngspice decks: trip, wake, supply, pm, startup, line, wake_late_vbg; func.cir for the func bench |
-| saith/ | Python: trip measurement (trip.py), the func bench (func.py), the netlist writer (seqnet.py) |
+| model/ | the Verilog-A model (saith.va), and the SystemVerilog behavioural view: the front end's real-number model (saith_afe.sv) and the macro (saith.sv) |
+| flow/ | the sequencer through the kit's OpenROAD flow (run.sh, config.mk, constraint.sdc, timing.tcl); the flow's own `make lvs` fails as installed and is not run |
+| benches/ | ngspice decks: trip, wake, supply, pm, startup, line, wake_late_vbg, noise, thermal (the model); func.cir for the func bench; model_*.sp for the model bench; logic/ for the sequencer's Icarus benches |
+| saith/ | Python: trip measurement (trip.py), the func bench (func.py), the model's fit (fit.py) and bench (model.py), the netlist writer (seqnet.py) |
 | tests/ | pytest; tests/cases holds the project's own test inputs, tests/faults the planted faults |
 | signoff/ | the sign-off configurations (saith: the whole macro; saith_core: the drawn core), the locked limits' copies, and pending |
 | study/ | the res-corner and crossing studies (not sign-off configurations) |
-| docs/ | design notes (each design failure, its cause and fix), the review table, the layout's picture |
+| docs/ | the datasheet, design notes (each design failure, its cause and fix), the review table, the plots (generated by plot_datasheet.py) and the layout's picture |
 
 ## Open items
 
-signoff/pending lists every row and part not met or built yet, and CI prints it: the
-Verilog-A model and its agreement row, the sequencer's self-checking bench, reset test and
-flow, planted faults 1 and 4, and the datasheet. The blocks are drawn one by one; the
-macro's own layout (the blocks placed and wired together, which drops the estimated wire
-loads of saith_afe and saith) is not drawn. The review findings that stay open are in the
-SAITH review table (docs).
+signoff/pending is empty: every row of both configurations is met, and all four planted
+faults are caught. The macro's own layout (the blocks placed and wired together, which would
+drop the estimated wire loads of saith_afe and saith) is not drawn; the specification asks
+for the core drawn, and it is. The datasheet's "Limitations" lists what a user should know
+(the buffer's 57.7 deg at ff_hot, under the design's own 60 deg target; the hot power-down
+leakage; VA's dip below ground at enable).

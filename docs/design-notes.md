@@ -84,6 +84,20 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
    deck takes 35 s at tt, the whole run 16 min (`signoff run signoff/saith.toml`, 957 s),
    and the trips move by at most 0.01 C.
 
+4. **The pm bench read the phase margin high.** The loop was broken by a series voltage source
+   alone between VA and VFB. Above about 50 MHz its gain rose back through 0 dB (near +5 dB at
+   1 GHz, at every corner and state): the source drives the OTA's input gate against VA's own
+   capacitance, so VA's impedance is no longer small beside the open end's. At the crossing
+   (2.4 MHz) the error was 1.4 dB and 5 deg: the bench gave 62.5 deg at ff_hot where
+   Middlebrook's two injections give 57.7 (the datasheet's plotting runs, decks written outside
+   the project). Fix: benches/pm.sp injects a voltage and then a current and combines them,
+   T = (Tv Ti - 1)/(Tv + Ti + 2). The figures now (`signoff sim signoff/saith.toml pm --corner
+   tt,ss_cold,ff_hot`, worse HYST state first): tt 73.8 / 78.0, ss_cold 87.6 / 90.7, ff_hot
+   57.7 / 63.1 deg. The row (55 deg) holds; the architecture's target of 60 deg at corners does
+   not at ff_hot, and no circuit change was made for it. Rerun at the crossings (`signoff sim
+   study/crossings.toml pm`), every crossing meets 55 deg: the least is 57.8 deg at ff, 1.7 V,
+   140 C; then fs 1.7 V 140 C 62.6, tt poly low 67.4, sf 1.7 V 140 C 69.3; every other above 70.
+
 ## Drawn core (layout/saith_core.tcl)
 
 1. **Resistor units lost their implant.** A GDS written in a Magic session after its full
@@ -174,6 +188,10 @@ wake correct_us and settle_to_ready_us at -40 / 140 C, in us):
 | tt, poly alone high (sw_func_rdp 1.0) | 112.53 | 72.955 | 39.58 | 82.3 | 0.87 | 14.50 / 14.50 | 10.9 / 12.6 |
 | tt, poly alone low (sw_func_rdp 1.0) | 117.69 | 77.775 | 39.91 | 71.8 | 0.71 | 14.50 / 14.50 | 12.1 / 13.2 |
 
+The pm column of both tables is from the pm bench as it then stood, a voltage injection alone,
+which read the margin high; the bench now uses Middlebrook's two injections, and its rerun at
+every crossing is in "Benches", note 4.
+
 Schematics (same columns):
 
 | corner | rise | fall | hyst | pm | startup | wake |
@@ -201,3 +219,78 @@ for the kit's res corner, which moves the pnp with the poly (`make study-res`).
 Noticed and not analysed: in the schematic run at ff, 1.7 V, -40 C, READY rose 13.5 us
 after EN, one clock early, where every other run gives 14.5 us; the extracted run at that
 corner gives 14.5 us. It is within the wake budget (READY at 14 us +/- 1 clock).
+
+## Model (model/saith.va) and its bench
+
+The model is the architecture's section 7 in Verilog-A, compiled by OpenVAF (`make model`);
+its bench (saith.model) fits it at each corner to the blocks' transistor simulations (saith.fit:
+V_D at 55, 95 and 135 C from saith_afe; the comparator against a forced tap at two VA values in
+each hysteresis state) and compares its trips with the trip deck's.
+
+1. **The model dipped FLAG at READY on a hot die.** With FLAG = 1 - (1 - x) r (1 - TFORCE) as
+   the architecture first wrote it, func's hot case at 117 C saw FLAG fall to 0.20 V at 16.1 us
+   (model bench, tt, while it was being written). Cause: x is HYST, held at 0 while waking and
+   following READY & TRIP only a time tau after READY; the circuit's FLAG = !READY | TRIP |
+   TFORCE reads TRIP, which is already high at READY. Fix: FLAG = 1 - (1 - x) (1 - y)/2 r
+   (1 - TFORCE), the comparator's decision beside the state, as the circuit has it. The trips
+   are unchanged; in the drop case FLAG falls at release, as the circuit's does.
+2. **The keep case dropped on the model.** With tau = 1 us (the comparator's decision budget),
+   func's 3 us TFORCE pulse left x at 0.95, whose tap lies 3.8 mV under the hot tap, below V_D
+   at fall + 2 C (3.5 mV margin), so the state dropped at release. Cause: one tau stood for
+   both the comparator and the gates from TFORCE to HYST. Fix: tau = 100 ns.
+3. **A stale measure in the comparator deck.** A `let half` vector is lost when a new `dc`
+   opens a new plot; the next `meas` failed and the fine window was placed from a stale value
+   (a 1200-point sweep). Fix: half recomputed after every sweep, as the trip deck does; the fit
+   refuses a fine sweep that misses the coarser crossing.
+4. **The buffer made the comparator deck slow.** With the buffer at unity gain on an unloaded
+   node the sweeps took four times as long and gave the same crossings to the microvolt. Fix:
+   the comparator deck forces VA and leaves the buffer out (I_BN open).
+
+Two limits of the fit, stated in the model bench's output: the comparator's offset differs
+between the cold state (taken at 115 C) and the hot one (at 75 C) by 0.45 / 1.16 / 0.16 mV
+(tt / ss_cold / ff_hot), and the model has one V_os, the mean, which costs up to 0.29 C a
+trip; TRIP switches within 1 uV of V_D, so V_w is set to half the fine step (5 uV), an upper
+bound.
+
+Planted fault 1 (mirror_quarter) moves the model with the circuit: on a copy of the project with
+the patch applied (`make all`, then `signoff sim signoff/saith.toml trip model --corner tt`), the
+transistors' rising trip is 90.21 C and the model's 90.09 C (trip_err_c 0.12 C); the fitted V_D0
+at 95 C falls from 0.5549 to 0.5066 V (48 mV, V_T ln(9/2) at 95 C is 44 mV) and eta moves from
+6.078 to 6.108, while the divider and comparator parameters are unchanged. In signoff run's faults
+check the fault takes rise_trip to 89.91 to 90.61 C over the three corners.
+
+## Sequencer's bench, reset test and flow
+
+1. **Outputs unknown through the whole logic bench.** EN was set low by its declaration, which
+   makes no edge, so the flops' asynchronous clear (negedge en) never acted in simulation. Fix:
+   the bench drives EN from unknown to 0 at 100 ns. The silicon is unaffected (the clear is a
+   level at the flops' reset pins); the datasheet tells SoC simulations to do the same.
+2. **The reset test counted two unknowns at 2100 ns.** A periodic sample fell in the time step
+   in which EN fell, before the clear acted. Fix: samples are offset 25 ns from every input
+   change and clock edge.
+3. **Hold-fix cells on s2 to cnt.** The flow added delay cells because the 1 ns clock
+   uncertainty applied to hold too. Fix: 1 ns on setup only and 0.05 ns on hold; the repaired
+   netlist has no hold-fix cells.
+4. **Both slacks printed as 0.000 ns.** `sta::worst_slack_cmd` returns seconds. Fix:
+   `sta::worst_slack -max/-min`, which returns ns.
+5. **Verilator rejected the lint waiver file.** A comment that begins with "Verilator" is read
+   as a pragma. Fix: the comment was reworded.
+
+## Datasheet plots (docs/plot_datasheet.py) and the noise estimate (benches/noise.sp)
+
+1. **The noise deck lost a figure between analyses.** "vector t_rise_c is not available": an
+   ngspice vector belongs to the analysis that made it, and a later `.dc` changes the current
+   plot. Fix: figures are carried between analyses in variables (`set NAME = "$&VEC"`).
+2. **The wake waveform was 0.8 MB a run** (14,000 points at 10 digits). Fix: after the figures
+   are printed, the deck interpolates onto the 5 ns grid and writes 5 digits (0.44 MB, in the run
+   folder only).
+3. **A plot of 98 kB.** Fix: the script cuts each PNG to a 64-colour palette (28 kB).
+4. **`make datasheet` stopped at the supply runs.** `signoff sim` exits 1 on a missed row, and
+   `--corner` judges idd_off's tt-only row at ff_hot, where 140 C draws 539 nA. Fix: the target
+   lets exit 1 through, and the script takes only figures that signoff recorded
+   (spec/values.csv), so a failed run still stops the plots.
+
+Noticed and left: in the wake runs VA dips below ground right after EN, to -0.34 V at -40 C
+for about 0.7 us and -0.25 V at 140 C (`make datasheet`, wake at tt): most likely the Miller
+capacitor coupling the output stage's gate as it falls. It lies inside blanking, and no figure
+moves with it; the cause was not analysed further.

@@ -8,19 +8,19 @@ and extracted analog blocks.
 
 | id | finding | closed by | state |
 |---|---|---|---|
-| DR-1 | pm cannot open the buffer loop | benches/pm.sp: saith_buf has its VFB pin; the loop is broken between VA and VFB by a series source with the divider and comparator on VA, in both HYST states; pm_deg printed for each (row buffer_pm, every corner) | closed |
+| DR-1 | pm cannot open the buffer loop | benches/pm.sp: saith_buf has its VFB pin; the loop is broken between VA and VFB, with the divider and comparator on VA, in both HYST states, by Middlebrook's voltage and current injections (a voltage injection alone read the margin 5 deg high at ff_hot: SAITH design notes, "Benches", note 4); pm_deg printed for each (row buffer_pm, every corner: 73.8 / 87.6 / 57.7 deg in signoff run) | closed |
 | DR-2 | forcing the tripped state by raising VBG exceeds the buffer's input range | func bench (saith.func): the tripped state is entered by TFORCE with VBG at 1.2 V; at fall + 2 C the state must be kept and at fall - 2 C dropped; a forcing that does not raise FLAG fails the bench (tests/test_func.py) | closed |
 | DR-3 | wake figure times the counter, not a correct flag | benches/wake.sp: correct_us is the time from EN after which READY is high and FLAG holds its expected value to the end; at 140 C any FLAG-low instant after EN makes it the run's length; settle_to_ready_us is printed beside it (row wake at -40 and 140 C) | closed |
 | DR-4 | buffer slew left out of the wake budget | benches/wake.sp prints va_settle_us and settle_to_ready_us at -40 and 140 C at every corner; blanking is N = 12 clocks, READY 14.5 us after EN | closed |
 | DR-5 | start-up row passes a reference that never started | benches/startup.sp: both records start from the clamped state (EN low for 1 us; the slow ramp from 0 V with uic); settle_us is the run's length when the final I_D is under half its design value (row startup, every corner) | closed |
 | DR-6 | PM budget leaves out the right-half-plane zero; Miller-cap fault would escape | saith_buf has Rz >= 1/gm2 in series with Cc, with gm2 near gm1; planted fault rz_shorted (tests/faults/rz_shorted.patch) fails buffer_pm, checked by signoff run's faults check | closed |
-| DR-7 | centring sensitivity twice too high; fault 1 too thin | trip bench: centred with the diode current (I_D 9/8 of the reference, 0.17 C a percent) and unit counts; fault 1 (x4 mirror slip) comes with the model | open: fault 1 waits for the model |
-| DR-8 | a missing or late VBG reads cool, so FLAG is not fail-safe against it | recorded case: benches/wake_late_vbg.sp (`make wake-late`, tt, 140 C, schematic): EN before the bandgap, VBG 18.5 us after EN; FLAG falls at READY and stays low 4.96 us, back 19.45 us after EN; the README's pin rule says EN rises only once VBG is valid | open for the datasheet, which is not written; the recorded case is made |
-| DR-9 | model keeps the hysteresis through EN low; the circuit drops it | func bench case cool: forced at rise - 2 C, EN cycled, cool expected after the new READY (tests/test_func.py holds a case that keeps the state, and counts it) | open for the model, which is not written; the circuit's part is closed |
-| DR-10 | model's temperature pin in C where its equations need kelvin | the model | open: the model is not written |
+| DR-7 | centring sensitivity twice too high; fault 1 too thin | trip bench: centred with the diode current (I_D 9/8 of the reference, 0.17 C a percent) and unit counts; planted fault mirror_quarter (tests/faults/mirror_quarter.patch: the diode mirror cut from 9 units to 2, in the reference's schematic and layout) fails rise_trip at every corner in signoff run's faults check (89.91 to 90.61 C) | closed |
+| DR-8 | a missing or late VBG reads cool, so FLAG is not fail-safe against it | recorded case: benches/wake_late_vbg.sp (`make wake-late`, tt, 140 C, extracted blocks): VBG 18.5 us after EN; FLAG falls at READY and stays low 5.04 us, back 19.54 us after EN; the datasheet ("VBG before EN") and the README's pin rule say EN rises only once VBG is valid | closed |
+| DR-9 | model keeps the hysteresis through EN low; the circuit drops it | func bench case cool: forced at rise - 2 C, EN cycled, cool expected after the new READY; the model (model/saith.va) relaxes x to TFORCE while EN is low, and the model bench runs func's six cases on it (func_errors 0 at every corner in signoff run); the logic bench checks that an EN cycle discards the tripped state; the datasheet says so | closed |
+| DR-10 | model's temperature pin in C where its equations need kelvin | model/saith.va and model/saith_afe.sv take T_K = T + 273.15; tests/test_model.py holds the kelvin law (a fit in C fails it); row model_agreement (0.08 / 0.25 / 0.08 C in signoff run) | closed |
 | DR-11 | power-down budget: logic leakage 1000x high, clock-gate pin low | benches/supply.sp takes both currents from one transient with the clock running (row idd_off, tt) | closed |
-| DR-12 | fault 1 as first planned (four times the diode current) puts the trip near 140 C, past the sweep | fault 1 becomes a quarter of the current (rise about 90 C); it comes with the model | open: fault 1 comes with the model |
-| DR-13 | the model's state had no TFORCE term and no way to sweep its hot state | the model's equations (architecture, section 7) and its bench's keep and drop cases | open: the model is not written |
+| DR-12 | fault 1 as first planned (four times the diode current) puts the trip near 140 C, past the sweep | fault 1 is a quarter of the current (mirror_quarter: 2 of 9 units): rise 89.91 to 90.61 C, well inside the sweep, caught at every corner; the model bench follows it (model.trip_c 90.09 C at tt, fitted V_D0 down 48 mV: SAITH design notes) | closed |
+| DR-13 | the model's state had no TFORCE term and no way to sweep its hot state | model/saith.va: tau dx/dt = 1 - (1 - TFORCE)(1 - EN r (1 + y)/2) - x; the model bench's rising trip from an upward ramp of T and falling from a downward one, and its keep and drop cases (keep_drop_errors 0 at every corner in signoff run) | closed |
 | FC-1 | the leaf schematics were grids of devices with a label on every pin and no wire, size notes over the devices' labels | the five leaf cells redrawn as schematics; netgen shows each new netlist equal to the one it replaced (SAITH design notes, "Schematics redrawn") | closed |
 | FC-2 | the README said that the res corner cancels in V_D without saying that it rests on the kit moving the p+ diffusion with the poly | the README's paragraph on the ratio-set threshold; the crossing study's poly-alone corners (study/crossings.toml, `make study-cross`; SAITH design notes, "Crossing study") | closed |
 | FC-3 | `make tt`, the main job, took 5 min 28 s on a fresh clone and printed nothing until the end: it ran the 30-sample mismatch run | `make tt` runs the whole macro at typical without mismatch (`--samples 0`) and took 195 s on a built tree, the blocks extracted; the mismatch run is `make mismatch` | closed |

@@ -1,0 +1,10 @@
+# Garbled block records
+
+Block records in the form that ngspice's wrdata writes (wr_singlescale, wr_vecnames), each
+with one fault that the model's fit (saith.fit) must refuse. The cmp_* files stand in for one
+comparator sweep (benches/model_cmp.sp: V_D swept, TRIP, VDD, VA): an empty file, a header with
+no rows, a missing column, a non-numeric value, a ragged row, a sweep that does not rise, no
+crossing, two crossings, and a crossing of the wrong sense. The afe_* files stand in for the
+front end's temperature sweep (benches/model_afe.sp): a diode voltage that rises with
+temperature, a missing 95 C point, a diode voltage 5 mV off the law at 75 C, and a column
+named for another net. tests/test_model.py names the fault that each one carries.
