@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import wrdata
+from . import trip, wrdata
 
 K_OVER_Q = 1.380649e-23 / 1.602176634e-19   # V/K
 CELSIUS0 = 273.15                            # K at 0 C
@@ -90,19 +90,8 @@ def diode_law(temps_c, volts, t0=T0):
 # ---- the comparator against the tap ---------------------------------------------------------
 
 def falling_crossing(x, y, level, where):
-    """The one x at which y falls through level, linearly interpolated."""
-    above = y > level
-    flips = np.flatnonzero(above[1:] != above[:-1])
-    if flips.size == 0:
-        raise FitError(f"{where}: TRIP never crosses {level:.4g} V between {x[0]:.6g} and {x[-1]:.6g} V")
-    if flips.size > 1:
-        raise FitError(f"{where}: TRIP crosses {level:.4g} V {flips.size} times "
-                       f"(near {', '.join(f'{x[i]:.6g}' for i in flips[:6])} V)")
-    i = int(flips[0])
-    if above[i + 1]:
-        raise FitError(f"{where}: TRIP rises through {level:.4g} V at {x[i]:.6g} V, where it should fall "
-                       f"(TRIP = 1 while V_D is under the tap)")
-    return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+    """The one V_D at which TRIP falls through level (TRIP = 1 while V_D is under the tap)."""
+    return trip.crossing(x, y, level, rising=False, where=where, error=FitError, unit="V")
 
 
 @dataclasses.dataclass
@@ -119,13 +108,13 @@ def decision(paths):
     found = []
     for path in paths:
         table = read_table(path, "v-sweep", ("v(trip)", "v(vdd)", "v(va)"))
-        vd, trip, vdd, va = table["v-sweep"], table["v(trip)"], table["v(vdd)"], table["v(va)"]
+        vd, trip_v, vdd, va = table["v-sweep"], table["v(trip)"], table["v(vdd)"], table["v(va)"]
         if np.ptp(va) > 1e-6:
             raise FitError(f"{path}: VA is not constant over the sweep ({va.min():.6f} to {va.max():.6f} V)")
         if not 0.9 <= va[0] <= 1.5:
             raise FitError(f"{path}: VA {va[0]:.4f} V is no bandgap's")
         supply = float(np.median(vdd))
-        found.append((vd, trip, supply, float(va[0]), falling_crossing(vd, trip, supply / 2, str(path))))
+        found.append((vd, trip_v, supply, float(va[0]), falling_crossing(vd, trip_v, supply / 2, str(path))))
     for (coarse_vd, _, _, coarse_va, coarse_at), (vd, _, _, va, at), path in zip(found, found[1:], paths[1:]):
         step = float(np.max(np.diff(coarse_vd)))
         if abs(va - coarse_va) > 1e-6:
@@ -136,8 +125,8 @@ def decision(paths):
         if abs(at - coarse_at) > step:
             raise FitError(f"{path}: the crossing {at:.6f} V is more than a step ({step:g} V) from the coarser "
                            f"one {coarse_at:.6f} V")
-    vd, trip, vdd, va, at = found[-1]
-    slope = float(np.max(np.abs(np.diff(trip) / np.diff(vd))))
+    vd, trip_v, vdd, va, at = found[-1]
+    slope = float(np.max(np.abs(np.diff(trip_v) / np.diff(vd))))
     if slope <= 0:
         raise FitError(f"{paths[-1]}: TRIP has no slope")
     return Decision(va=va, vd=at, vw=vdd / (2 * slope))

@@ -93,15 +93,9 @@ def model_deck(folder, name, params, vdd, settings, stop, step, vectors):
 
 def ramp_trip(temps, flag, level, rising):
     """The temperature at which FLAG crosses level once on one leg of the ramp, the right way."""
-    above = flag > level
-    flips = np.flatnonzero(above[1:] != above[:-1])
     way = "upward" if rising else "downward"
-    if flips.size != 1:
-        raise BenchError(f"the model's FLAG crosses VDD/2 {flips.size} times on the {way} ramp, not once")
-    i = int(flips[0])
-    if bool(above[i + 1]) != rising:
-        raise BenchError(f"the model's FLAG crosses VDD/2 the wrong way on the {way} ramp at {temps[i]:.2f} C")
-    return float(temps[i] + (level - flag[i]) * (temps[i + 1] - temps[i]) / (flag[i + 1] - flag[i]))
+    return trip.crossing(temps, flag, level, rising, where=f"the {way} ramp", error=BenchError,
+                         signal="the model's FLAG")
 
 
 def model_trips(params, vdd, folder):

@@ -41,23 +41,25 @@ def read_sweep(path, column=TRIP, supply="v(vdd)"):
     return data[SCALE], data[column.lower()], data[supply.lower()]
 
 
-def crossing(temps, values, level, rising=True, where="sweep"):
-    """The one temperature at which values cross level, linearly interpolated.
+def crossing(temps, values, level, rising=True, where="sweep", error=SweepError, signal="TRIP", unit="C"):
+    """The one scale value (a temperature, by default) at which values cross level, interpolated.
 
-    rising says which way the values must cross as temperature rises. TRIP rises with
-    temperature in both hysteresis states: V_D falls below the tap as the die warms.
+    rising says which way the values must cross as the scale rises. TRIP rises with
+    temperature in both hysteresis states: V_D falls below the tap as the die warms. The model's
+    fit and its bench use the same crossing on other scales, with their own error class, signal
+    name and unit for the messages.
     """
     above = np.asarray(values) > level
     flips = np.flatnonzero(above[1:] != above[:-1])
     if flips.size == 0:
-        raise SweepError(f"{where}: TRIP never crosses {level:.4g} V between {temps[0]:g} and {temps[-1]:g} C")
+        raise error(f"{where}: {signal} never crosses {level:.4g} V between {temps[0]:.6g} and {temps[-1]:.6g} {unit}")
     if flips.size > 1:
-        at = ", ".join(f"{temps[i]:g}" for i in flips[:6])
-        raise SweepError(f"{where}: TRIP crosses {level:.4g} V {flips.size} times (near {at} C)")
+        at = ", ".join(f"{temps[i]:.6g}" for i in flips[:6])
+        raise error(f"{where}: {signal} crosses {level:.4g} V {flips.size} times (near {at} {unit})")
     i = int(flips[0])
     if bool(above[i + 1]) != rising:
-        raise SweepError(f"{where}: TRIP crosses {level:.4g} V the wrong way at {temps[i]:g} C "
-                         f"({'falling' if rising else 'rising'} where it should be {'rising' if rising else 'falling'})")
+        raise error(f"{where}: {signal} crosses {level:.4g} V the wrong way at {temps[i]:.6g} {unit}: it "
+                    f"{'falls' if rising else 'rises'} where it should {'rise' if rising else 'fall'}")
     t0, t1, v0, v1 = temps[i], temps[i + 1], values[i], values[i + 1]
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 

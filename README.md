@@ -175,7 +175,9 @@ crossings that the specification's ranges allow (study/crossings.toml, `make stu
 not run by CI): ss at 1.95 V, ss and ff at 1.7 V and 140 C, ff at 1.95 V and -40 C, sf and
 fs at 1.7 V at both ends of the range, ss with res low and ff with res high, and the poly
 alone. Every row's limit is met at every crossing; the lowest margins are the buffer's
-62.5 deg at ff, 1.7 V, 140 C and the start-up's 1.24 us at sf, 1.7 V, -40 C. The full
+57.8 deg at ff, 1.7 V, 140 C (pm rerun at every crossing with the Middlebrook bench:
+`signoff sim study/crossings.toml pm`; 62.5 deg with the voltage injection alone) and the
+start-up's 1.24 us at sf, 1.7 V, -40 C (`make study-cross`). The full
 table, on the schematics and on the extracted blocks, is in the SAITH design notes
 ("Crossing study").
 

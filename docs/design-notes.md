@@ -212,7 +212,7 @@ Schematics (same columns):
 
 Every figure meets its row's limit at every crossing, so no block was mended and no
 crossing stands in signoff/pending. The least margins: the buffer's 62.5 deg at ff, 1.7 V,
-140 C (row 55 deg); the start-up's 1.24 us at sf, 1.7 V, -40 C (row 5 us). The poly alone
+140 C (row 55 deg; 57.8 deg with the Middlebrook bench, "Benches", note 4); the start-up's 1.24 us at sf, 1.7 V, -40 C (row 5 us). The poly alone
 moves the rising trip by -2.3 and +2.9 C about tt (114.83 C), against -0.12 and +0.22 C
 for the kit's res corner, which moves the pnp with the poly (`make study-res`).
 
