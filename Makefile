@@ -1,6 +1,6 @@
 # SAITH: builds everything from source into build/.
 #   make            leaf-cell netlists (xschem), the core's netlist and layout (Magic), and the
-#                   sequencer's gate netlist (Yosys)
+#                   sequencer's layout and gate netlist (the OpenROAD flow, about 90 s)
 #   make layout-png the layout's picture in docs/, from the built GDS (KLayout)
 #   make tt         the main job: the whole macro at typical (trip, release, wake), no mismatch
 #   make mismatch   the trip's 30-sample mismatch run at typical
@@ -109,11 +109,24 @@ lint:
 flow:
 	bash flow/run.sh
 
-seq: build/seq/saith_seq.spice
+# The sequencer as the flow draws it: flow/run.sh (the flow bench's script) runs the kit's
+# OpenROAD flow once in build/flow, and its final layout and gate netlist become
+# build/seq/saith_seq.gds and saith_seq.v. The gate netlist goes into SPICE (kit cells by name)
+# through Yosys's JSON and saith.seqnet: the gates that are drawn are the gates that are simulated.
+SEQ_RESULTS := build/flow/orfs/results/sky130hd/saith_seq/base
+NUM_CORES ?= $(shell nproc)
+seq: build/seq/saith_seq.spice build/seq/saith_seq.gds
 
-build/seq/saith_seq.spice: rtl/saith_seq.sv syn/saith_seq.ys saith/seqnet.py
-	@mkdir -p build/seq
-	yosys -q -l build/seq/yosys.log -s syn/saith_seq.ys
+build/seq/saith_seq.gds build/seq/saith_seq.v &: rtl/saith_seq.sv $(wildcard flow/*)
+	@mkdir -p build/seq build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow NUM_CORES=$(NUM_CORES) bash flow/run.sh > build/flow/run.log 2>&1 \
+	  || { cat build/flow/run.log; exit 1; }
+	@grep -E '^(flow:|[a-z_]+ = )' build/flow/run.log
+	cp $(SEQ_RESULTS)/6_final.gds build/seq/saith_seq.gds
+	cp $(SEQ_RESULTS)/6_final.v build/seq/saith_seq.v
+
+build/seq/saith_seq.spice: build/seq/saith_seq.v saith/seqnet.py
+	yosys -q -l build/seq/yosys.log -p 'read_liberty -lib $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; read_verilog build/seq/saith_seq.v; hierarchy -check -top saith_seq; write_json build/seq/saith_seq.json'
 	$(PYTHON) -m saith.seqnet build/seq/saith_seq.json $@
 
 # Python packages that the project imports (numpy, pytest, matplotlib, pillow), from PyPI.

@@ -30,4 +30,11 @@ export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 10.12 10.88 50.14 49.92
 export PLACE_DENSITY = 0.5
 
+# Its own power grid, with no metal5 (flow/pdn.tcl), and routing up to metal3: the macro's
+# metal4 stripes and the SoC's metal5 stay clear. With met3 the top layer, the clock routes
+# from met2 (the default, met3, stops the floorplan).
+export PDN_TCL               = $(SAITH_FLOW)/pdn.tcl
+export MAX_ROUTING_LAYER     = met3
+export MIN_CLK_ROUTING_LAYER = met2
+
 export OR_SEED = 1
