@@ -1,8 +1,5 @@
-* SAITH func bench circuit: the whole macro closed loop, for saith.func, which sets the
-* case's temperature and the times below, runs a transient, and judges FLAG and READY
-* (SAITH specification, sections 3 and 11; SAITH architecture, section 6; review findings
-* DR-2 and DR-9). The tripped state is entered by TFORCE, never by raising VBG.
-* Times of events that a case does not use lie far beyond its run.
+* SAITH func bench circuit: the whole macro closed loop; saith.func sets the case's times
+* The tripped state is entered by TFORCE, never by raising VBG (review findings DR-2, DR-9).
 .include macro.cir
 
 .param t_en1=2u t_en_off=1 t_en2=2 t_force_on=1 t_force_off=2

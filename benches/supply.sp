@@ -1,9 +1,6 @@
-* SAITH supply bench: supply current of the whole macro, disabled then enabled, with the
-* 1 MHz clock running throughout (SAITH specification, section 6; SAITH architecture,
-* section 5; review finding DR-11). Both figures come from one transient, averaged over
-* whole clock cycles, since a failed operating point can leave latches unsettled.
-*   idd_off_na: EN low, 4 to 9 us (five cycles).
-*   idd_on_ua: EN high from 10 us, after READY (about 24 us), 30 to 40 us (ten cycles).
+* SAITH supply bench: the whole macro's supply current, EN low then high, clock running
+* One transient (a failed operating point can leave latches unsettled), averaged over whole cycles:
+* idd_off_na with EN low (4 to 9 us), idd_on_ua after READY (30 to 40 us).
 .include macro.cir
 
 * EN: low, then a 10 ns edge at 10 us, through a logic output's resistance.

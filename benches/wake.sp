@@ -1,16 +1,4 @@
-* SAITH wake bench: the whole macro from enable, with the 1 MHz clock running
-* (SAITH specification, sections 5 and 6; SAITH architecture, sections 5 and 6; review
-* findings DR-3 and DR-4). The row runs it at -40 C (expected FLAG 0) and at 140 C
-* (expected FLAG 1).
-*   correct_us: the time from EN after which READY is high and FLAG holds its expected
-*     value to the end of the run; at 140 C any FLAG-low instant after EN makes it the
-*     run's length (a dip lets the PA run on a hot die).
-*   ready_us: EN to READY.
-*   va_settle_us, id_settle_us: EN to VA within 1 mV, and to I_D within 2% (below).
-*   settle_to_ready_us: from the analog front end settled (VA within 1 mV of its value
-*     just before READY, and V_D within V_T ln(1.02) of its own, that is I_D within 2%) to
-*     READY; near zero if the front end settles only at READY. The values just before READY
-*     are taken, since at READY a hot die closes the hysteresis switch and steps VA's load.
+* SAITH wake bench: the whole macro from enable, 1 MHz clock; the row runs it at -40 and 140 C
 .include macro.cir
 
 * EN: low from the clamped state, then a 10 ns edge at 2 us, through a logic output's resistance.
@@ -47,9 +35,11 @@ let dips = vecmax((time gt t_en) * (v(flag) lt half))
 if (hot * dips) gt 0
   let t_wrong = tend
 end
+* correct_us: EN to the last wrong instant; ready_us: EN to READY
 let correct_us = (t_wrong - t_en) * 1e6
 let ready_us = (t_ready - t_en) * 1e6
-* settled against the values just before READY: at READY, HYST may close and step VA's load
+* settled (VA within 1 mV, V_D within V_T ln(1.02), I_D within 2%) against the values just
+* before READY: at READY, HYST may close and step VA's load
 let t_pre = t_ready - 50n
 meas tran va_end find v(xdut.xafe.va) at=$&t_pre
 meas tran vd_end find v(xdut.xafe.i_d) at=$&t_pre

@@ -1,13 +1,7 @@
-* SAITH recorded case: VBG arriving after READY on a hot die (review finding DR-8; SAITH
-* architecture, sections 2 and 6). Run by `make wake-late` at 140 C for the datasheet; no
-* row judges it. EN rises at 2 us with the bandgap still at 0 V, against the pin rule (EN
-* rises only once VBG is valid); VBG rises at 20 us, after READY (16.5 us). A missing VBG
-* pulls the tap to 0 and TRIP reads cool, so FLAG falls at READY on a die at 140 C and
-* rises again only once VBG and VA are back: FLAG is not fail-safe against a missing VBG.
-*   ready_us       EN to READY
-*   flag_low_us    how long FLAG was low after EN, in all
-*   flag_back_us   EN to the last instant at which FLAG was low
-*   vbg_at_us      EN to VBG's arrival
+* SAITH recorded case: VBG arriving after READY on a hot die (review finding DR-8), for the datasheet
+* EN rises at 2 us with VBG at 0 V, against the pin rule; VBG arrives at 20 us, after READY.
+* ready_us: EN to READY; flag_low_us: FLAG low after EN, in all; flag_back_us: EN to the last
+* FLAG-low instant; vbg_at_us: EN to VBG's arrival.
 .include macro.cir
 
 .param t_vbg=20u
