@@ -1,10 +1,6 @@
 * SAITH pm bench: phase margin of the bandgap buffer's loop, divider and comparator on VA
-* Loop broken between VA and VFB by Middlebrook's two injections, once a HYST state: a series
-* voltage Vinj (Tv = -v(va)/v(vfb)), then a shunt current Iinj into VA (Ti = i_driver/i_load, the
-* injected current's parts into the buffer's output and into the loop's open end);
-* T = (Tv Ti - 1)/(Tv + Ti + 2). Prints pm_deg (signoff judges the worse) and ugf_mhz, and writes
-* T's magnitude and phase for the datasheet (pm_cold.txt, pm_hot.txt). A loop that never crosses
-* unity fails.
+* Loop broken between VA and VFB by Middlebrook's voltage and current injections, once a HYST
+* state: T = (Tv Ti - 1)/(Tv + Ti + 2). Prints pm_deg and ugf_mhz; writes pm_cold.txt, pm_hot.txt.
 .param hyst=0 vac=1 iac=0
 
 Vdd vdd 0 {vdd}
@@ -23,11 +19,6 @@ xcore vdd 0 en i_d i_bp va hyst trip saith_core
 * loop broken: VFB = VA + Vinj (voltage injection); Iinj into VA (current injection)
 Vinj vfb va DC 0 AC {vac}
 Iinj 0 va DC 0 AC {iac}
-* estimated wire loads of saith_afe (not drawn yet)
-cw_va va 0 15f
-cw_id i_d 0 15f
-cw_ibn i_bn 0 15f
-cw_ibp i_bp 0 15f
 
 .control
 set num_threads=1

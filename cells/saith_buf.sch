@@ -30,9 +30,11 @@ T {M6 9.4/4: output: 4.7x M4 (4.7 uA at
 M4's Vsg, no systematic offset); strong
 inversion keeps gm2 (30 uS) near gm1
 (24 uS): zero gm2/Cc near unity gain} 1030 -345 0 0 0.2 0.2 {}
-T {RZ L=90: nulling: 90 um of 0p69, about
-44 kohm >= 1/gm2 (33 k tt, 40 k ff 140 C
-res low): zero to the left half plane} 940 -215 0 0 0.2 0.2 {}
+T {RZ 0p35 L=52: nulling, 53 kohm tt; 50 k at
+ff 140 C res low = 1.2/gm2 there (least gm2):
+LHP zero near the output pole. 90 um of 0p69
+(40 k < 1/gm2 there) left 58 deg. 0p35: that R
+in half the length, a quarter of the area} 940 -255 0 0 0.2 0.2 {}
 T {CC 27x27: Miller Cc about 1.5 pF: unity
 gain gm1/Cc 2 MHz; slew 2 uA/Cc 1.3 V/us} 940 -135 0 0 0.2 0.2 {}
 N -640 -480 1140 -480 {}
@@ -142,5 +144,5 @@ C {devices/lab_pin.sym} 500 -100 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MCO L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l6 sig_type=std_logic lab=EN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M6 L=4 W=9.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 -190 0 0 {name=RZ L=90 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -190 0 0 {name=RZ L=52 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -110 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}

@@ -554,12 +554,13 @@ proc draw_saith_buf {} {
     vdrop 5.9 [expr {$yT - 0.15}] [expr {$yI + 0.2}]
     pad1 5.9 $yI
 
-    # ---- RZ: res_high_po_0p69, 4-leg generator serpentine (one device, 4 x 22.36 um legs plus
-    # 3 bends = 90 um), on the substrate beside the well; both ends at the bottom: net3 on the
-    # left, net4 (to CC's top plate) on the right.
-    set xr [expr {$XC + 21.0}]; set yr 1.4
+    # ---- RZ: res_high_po_0p35, 4-leg generator serpentine (one device: the generator's l 13.94
+    # gives 4 legs and 3 bends, 52 um), on the substrate beside the well; both ends at the bottom:
+    # net3 on the left, net4 (to CC's top plate) on the right, where the 0p69 one had it.
+    set xr [expr {$XC + 22.19}]; set yr 1.4
+    set wr 0.35
     at $xr $yr $xr $yr
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 XRZ w 0.69 l 22.36 nx 4 snake 1 guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRZ w $wr l 13.94 nx 4 snake 1 guard 0
     set def [instance list celldef XRZ]
     load $def
     select top cell
@@ -568,12 +569,13 @@ proc draw_saith_buf {} {
     set cb [lmap v [select bbox] {expr {$v * 0.005}}]
     select clear
     load $::mos_parent
-    # the generator draws the end contacts bare (no li/metal1 in snake mode): add li, mcon, metal1
+    # the generator leaves the end contacts without mcon and metal1 in snake mode: add li, mcon,
+    # metal1 over each (cb spans both contacts)
     set cy1 [expr {$yr + [lindex $cb 1] - [lindex $rb 1]}]
     set cy2 [expr {$yr + [lindex $cb 3] - [lindex $rb 1]}]
     set rx {}
-    foreach cx1 [list [expr {$xr + [lindex $cb 0] - [lindex $rb 0]}] [expr {$xr + [lindex $cb 2] - [lindex $rb 0] - 0.69}]] {
-        set cx2 [expr {$cx1 + 0.69}]
+    foreach cx1 [list [expr {$xr + [lindex $cb 0] - [lindex $rb 0]}] [expr {$xr + [lindex $cb 2] - [lindex $rb 0] - $wr}]] {
+        set cx2 [expr {$cx1 + $wr}]
         rect locali $cx1 $cy1 $cx2 $cy2
         rect mcon [expr {$cx1 + 0.08}] [expr {$cy1 + 0.085}] [expr {$cx2 - 0.08}] [expr {$cy2 - 0.085}]
         rect metal1 [expr {$cx1 + 0.05}] $cy1 [expr {$cx2 - 0.05}] $cy2
