@@ -41,6 +41,26 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
 2. **VA slow at ss_cold (6.1 us from EN) with Cc = 2 pF.** Cc swings from VDD to below
    ground on the tail current while VA first dips by I_tail R_div. Fix: Cc about 1.5 pF and
    the faster start-up: 3.4 us (scratch, ss 1.7 V -40 C).
+3. **Phase margin 57.7 deg at ff_hot (58.2 at ff, 1.7 V, 140 C), under the design's own 60 deg
+   at corners.** Cause: at ff_hot the tail current rises to 3 uA (the reference follows the low
+   poly), so gm1 = 27 uS, while M6 carries the divider's 4.3 uA in strong inversion with its
+   mobility down at 140 C: gm2 = 24 uS, 1/gm2 = 41.5 kohm. Rz, 90 um of res_high_po_0p69, fell
+   to 39.9 kohm with the poly low, so Rz gm2 was 0.96 (1.23 at tt, 1.55 at ss_cold): the zero
+   stayed just in the right half plane and nothing cancelled the output pole. The mirror pole
+   (about 10 MHz) costs about 7 deg at every corner, and extraction 3.6 deg more (operating
+   points from the schematic; Rz from a scratch deck). Tried on the extracted netlist at ff_hot:
+   90 / 110 / 130 um of 0p69 gave 58.1 / 67.7 / 76.4 deg, but 110 um does not fit the cell's
+   30 um height as four legs; a 32 x 32 um Cc gave 65.8 deg but does not fit either and slows
+   the slew. Fix: Rz = 52 um of res_high_po_0p35, 53 kohm at tt and 50 kohm at ff_hot (1.2/gm2
+   there), in the old footprint: the cell stays 83 x 30 um. Extracted, worse HYST state: tt
+   84.1, ss_cold 97.1, ff_hot 69.0 deg (`signoff sim signoff/saith.toml pm --corner
+   tt,ss_cold,ff_hot`); every crossing at least 68.8 deg (ff, 1.7 V, 140 C; `signoff sim
+   study/crossings.toml pm`), each with one 0 dB crossing and 14 to 16 dB of gain margin (read
+   from the bench's pm_*.txt by a scratch script). Where gm2 is large the LHP zero lies below
+   crossover, so several cold corners read above 90 deg, and the doublet slows VA's settling at
+   ss_cold, -40 C from 3.92 to 4.05 us (wake bench); correct_us stays 14.50 us, start-up at
+   most 1.28 us, idd_on 12.79 uA. The pm bench lost its estimated wire loads with the macro
+   drawn; without them the old Rz read tt 74.2, ss_cold 87.9, ff_hot 58.1 deg.
 
 ## Sensor, divider and comparator
 
