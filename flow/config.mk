@@ -24,11 +24,21 @@ export SLOW_LIB_FILES  = $(SAITH_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(SAITH_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# About 40 cells with the flow's port buffers: a fixed 60 um square, large enough for two
-# met4 and met5 power straps (27 um pitch) and the seven pins.
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 10.12 10.88 50.14 49.92
+# About 40 cells with the flow's port buffers, on a tall narrow die: the sequencer is the
+# macro's right-hand column (layout/saith.tcl), and its width is the macro's. 68 sites by 22
+# rows, margins of 6 sites and 1 row for the pins; two metal4 straps (13.57 um apart) fit.
+export DIE_AREA  = 0 0 36.8 65.28
+export CORE_AREA = 2.76 2.72 34.04 62.56
+# Pin sides and places (flow/io.tcl): en, trip and hyst on the left, facing the core; clk,
+# tforce, flag and ready on the right, the macro's edge.
+export IO_CONSTRAINTS = $(SAITH_FLOW)/io.tcl
 export PLACE_DENSITY = 0.5
+
+# The kit's own cell layouts ($PDK_ROOT), not the platform's copy: there
+# sky130_fd_sc_hd__clkdlybuf4s15_1 is an older drawing whose poly contacts Magic reads as
+# licon.8a errors, and the macro's LVS lost that buffer's gate (SAITH design notes). override:
+# the platform's config.mk sets GDS_FILES after this file.
+override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
 # Its own power grid, with no metal5 (flow/pdn.tcl), and routing up to metal3: the macro's
 # metal4 stripes and the SoC's metal5 stay clear. With met3 the top layer, the clock routes

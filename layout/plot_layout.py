@@ -1,9 +1,12 @@
-"""Layout picture: a PNG of the built core's GDS, with the kit's KLayout layer colours.
+"""Layout picture: a PNG of a built GDS (its top cell, all levels), with the kit's KLayout
+layer colours.
 
     $PYTHON_EXE layout/plot_layout.py build/layout/saith_core.gds docs/saith_core_layout.png
+    $PYTHON_EXE layout/plot_layout.py build/layout/saith.gds docs/saith_layout.png 800 480
 
-Generates the committed docs/saith_core_layout.png (make layout-png); run with KLayout's
-Python module ($PYTHON_EXE has it).
+Generates the committed docs/saith_core_layout.png and docs/saith_layout.png (make
+layout-png); width and height in pixels are optional. Run with KLayout's Python module
+($PYTHON_EXE has it).
 """
 
 import os
@@ -15,10 +18,11 @@ WIDTH, HEIGHT = 1200, 700
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: plot_layout.py LAYOUT.gds OUT.png", file=sys.stderr)
+    if len(argv) not in (2, 4):
+        print("usage: plot_layout.py LAYOUT.gds OUT.png [WIDTH HEIGHT]", file=sys.stderr)
         return 2
-    gds, png = argv
+    gds, png = argv[:2]
+    width, height = (int(argv[2]), int(argv[3])) if len(argv) == 4 else (WIDTH, HEIGHT)
     if not os.path.isfile(gds):
         print(f"plot_layout: no such layout {gds}", file=sys.stderr)
         return 1
@@ -30,8 +34,8 @@ def main(argv):
     view.load_layer_props(layers)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
-    print(f"plot_layout: wrote {png} ({WIDTH} x {HEIGHT})")
+    view.save_image(png, width, height)
+    print(f"plot_layout: wrote {png} ({width} x {height})")
     return 0
 
 
