@@ -1,7 +1,8 @@
 # SAITH: builds everything from source into build/.
-#   make            leaf-cell netlists (xschem), the core's netlist and layout (Magic), and the
-#                   sequencer's layout and gate netlist (the OpenROAD flow, about 90 s)
-#   make layout-png the layout's picture in docs/, from the built GDS (KLayout)
+#   make            leaf-cell netlists (xschem), the core's netlist and layout (Magic), the
+#                   sequencer's layout and gate netlist (the OpenROAD flow, about 90 s), and the
+#                   macro drawn whole (layout/saith.tcl: GDS, LEF, antenna check) with its LVS netlist
+#   make layout-png the layout pictures in docs/ (core and macro), from the built GDS (KLayout)
 #   make tt         the main job: the whole macro at typical (trip, release, wake), no mismatch
 #   make mismatch   the trip's 30-sample mismatch run at typical
 #   make test       pytest, then signoff run on each configuration in signoff/
@@ -66,7 +67,7 @@ build/cells/saith.spice: $(CELLS:%=build/cells/%.spice) $(MACRO_LEVELS) build/se
 #   layout/saith_frontend.tcl  saith_bias and saith_buf
 #   layout/saith.tcl           the macro: the four cells placed and wired, its LEF, the antenna check
 LAYOUT_GDS := build/layout/saith_core.gds build/layout/saith_bias.gds build/layout/saith_buf.gds
-layout: $(LAYOUT_GDS) build/layout/saith.gds
+layout: $(LAYOUT_GDS) build/layout/saith.gds build/cells/saith.spice
 
 build/layout/saith_core.gds: layout/saith_core.tcl layout/draw.tcl
 	$(call magic_script,core,saith_core,saith_core)

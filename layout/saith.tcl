@@ -192,6 +192,7 @@ foreach s $stripes {
     lassign $s net x
     # none over the buffer (its MIM capacitor's top plate is metal4)
     set y1 [expr {($x + 0.8 > $bx - 0.5 && $x - 0.8 < $bx + $bufH + 0.5) ? $bufTop + 0.6 : 0.0}]
+    set sy1($x) $y1
     rect metal4 [expr {$x - 0.8}] $y1 [expr {$x + 0.8}] $H
     if {$net eq "VSS"} {
         if {$x < $xr2} { stack $x [expr {$yRingT + 0.3}] }              ;# the ring
@@ -339,13 +340,13 @@ pad2 $xch $yHyst
 vseg metal2 $xch $yHyst $ych 0.4
 
 # ---- pins, in the order of spice/saith.spice; signals on metal3 at the edges, supplies on
-# every stripe of their net
+# every stripe of their net, whole (an SoC's grid may drop vias anywhere on them)
 set first(VDD) 1; set first(VSS) 1
 foreach net {VDD VSS} idx {1 2} {
     foreach s $stripes {
         if {[lindex $s 0] ne $net} continue
         set x [lindex $s 1]
-        at [expr {$x - 0.8}] [expr {$H - 1.6}] [expr {$x + 0.8}] $H
+        at [expr {$x - 0.8}] $sy1($x) [expr {$x + 0.8}] $H
         label $net center metal4
         port make $idx
     }

@@ -7,6 +7,7 @@
 .subckt saith VDD VSS EN CLK VBG TFORCE FLAG READY
 xafe VDD VSS EN VBG HYST TRIP saith_afe
 xseq VDD VSS CLK EN TRIP TFORCE READY FLAG HYST saith_seq
-* EN's antenna diode (1 x 1 um): its top-level metal3 reaches gates only (layout/saith.tcl)
-XDant VSS EN sky130_fd_pr__diode_pw2nd_05v5 area=1e12 perim=4e6
+* EN's antenna diode, 1 x 1 um (area and perim in um: the kit's models set scale=1u): its
+* top-level metal3 reaches gates only (layout/saith.tcl)
+XDant VSS EN sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 .ends saith
