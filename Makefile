@@ -79,6 +79,9 @@ build/layout/saith_bias.gds build/layout/saith_buf.gds &: layout/saith_frontend.
 # it writes its LEF beside its GDS.
 build/layout/saith.gds build/layout/saith.lef &: layout/saith.tcl layout/draw.tcl $(LAYOUT_GDS) build/seq/saith_seq.gds
 	$(call magic_script,macro,saith,saith)
+	@grep -qE '^ *[1-9][0-9]* gates analyzed' build/layout/macro/saith.log && \
+	  grep -q '^saith: antenna check: 0 violations' build/layout/macro/saith.log || \
+	  { echo "saith: the antenna check did not run, or found a violation"; exit 1; }
 	cp build/layout/macro/saith.lef build/layout/
 
 # $(call magic_script,FOLDER,SCRIPT,CELLS): run layout/SCRIPT.tcl in build/layout/FOLDER, fail on

@@ -1,29 +1,8 @@
-* SAITH noise bench: an estimate of the rising trip's rms noise in C, from .noise on the front end
-* (saith_afe's three blocks as in the trip bench, switch open: the cold state).
-*
-* An estimate, not a simulation of the noise in time: ngspice has no periodic noise analysis and its
-* devices are silent in transient. So the comparator is held at its threshold (TRIP at VDD/2) by a
-* DC servo, and .noise is run there, small-signal, at the rising trip's temperature:
-*   1. servo off: the rising trip t_rise from a coarse and a fine .dc temp sweep (as the trip
-*      bench), and the slope of V_D - TAP against temperature, from t_rise - 1 to t_rise + 1 C.
-*   2. servo on at t_rise: .op, then .ac from a test current into V_D gives the comparator's gain
-*      A(f) = v(TRIP) / (V_D - TAP); .noise at TRIP, divided by A0 = |A(1 Hz)|, gives the noise at
-*      the comparator's input of every device in the front end (reference, buffer, divider, sensor,
-*      comparator, TRIP's load), weighted by the comparator's own response |A(f)/A0|^2.
-*   3. trip_noise_c_rms = that input noise / |d(V_D - TAP)/dT|.
-* Band: 1 Hz to 1 GHz, shaped by the comparator's response (its -3 dB frequency and noise bandwidth
-* are printed), since TRIP reaches FLAG through gates only: the comparator's bandwidth is the band
-* in which noise can move the flag. Below 1 Hz the MOS flicker noise is a slow drift of the offset,
-* which the mismatch and corner budgets hold. The node figures (V_D, TAP, VA, V_D - TAP) are each
-* node's own .noise spectrum weighted by the same |A(f)/A0|^2.
-* The bandgap is an ideal source here: only its 20 kohm source resistance makes noise, and that
-* resistor's share is printed apart (vbg_source_uv).
-* Checked on this deck at tt: the kit's poly resistors (plain R elements inside
-* sky130_fd_pr__res_high_po) make thermal noise in .noise, without a flicker term (the divider's
-* units give 12.7 uV of the 44 uV at the input); starting the band at 0.01 Hz instead of 1 Hz adds 3%.
-* Prints: t_rise_c, slope_mv_c (V_D - TAP), vd_slope_mv_c, tap_slope_mv_c, servo_shift_c, a0_db,
-* comp_f3db_khz, comp_nbw_khz, vd_uv, tap_uv, va_uv, vd_tap_uv, vbg_source_uv, comp_uv, vn_in_uv,
-* trip_noise_c_rms.
+* SAITH noise bench: an estimate of the rising trip's rms noise in C, from .noise (not a transient)
+* The comparator is held at its threshold by a DC servo at the rising trip; .noise at TRIP over
+* 1 Hz to 1 GHz, referred to the input by the comparator's gain and weighted by its response, is
+* divided by the slope of V_D - TAP: trip_noise_c_rms. The method and its checks: SAITH design
+* notes, "Datasheet plots and the noise estimate".
 .param gs=0
 
 Vdd vdd 0 {vdd}
@@ -36,15 +15,11 @@ Rbg vbg_s vbg 20k
 * HYST low through 1 kohm: the cold state, switch open
 Vh hyst_s 0 0
 Rh hyst_s hyst 1k
-* saith_afe (spice/saith_afe.spice) with its estimated wire loads, and TRIP's kit-gate load (benches/afe.cir);
+* saith_afe (spice/saith_afe.spice) and TRIP's kit-gate load (benches/afe.cir);
 * written out so that the servo and the test current reach V_D
 xbias vdd 0 en i_d i_bn i_bp saith_bias
 xbuf vdd 0 en i_bn vbg va va saith_buf
 xcore vdd 0 en i_d i_bp va hyst trip saith_core
-cw_va va 0 15f
-cw_id i_d 0 15f
-cw_ibn i_bn 0 15f
-cw_ibp i_bp 0 15f
 Xload trip 0 0 vdd vdd trip_b sky130_fd_sc_hd__inv_1
 
 * Test current into V_D: 0 DC; the input of .ac and .noise (AC 1 A).

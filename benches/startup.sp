@@ -14,10 +14,6 @@ xbias_a vdd_a 0 en_a i_d_a i_bn_a i_bp_a saith_bias
 Vam_a i_d_a i_d_ca 0
 xbuf_a vdd_a 0 en_a i_bn_a vbg_a va_a va_a saith_buf
 xcore_a vdd_a 0 en_a i_d_ca i_bp_a va_a hyst_a trip_a saith_core
-cw_va_a va_a 0 15f
-cw_id_a i_d_a 0 15f
-cw_ibn_a i_bn_a 0 15f
-cw_ibp_a i_bp_a 0 15f
 * (b) slow supply ramp from 0 V, EN following the supply through 1 kohm
 Vddb vdd_b 0 PWL(0 0 {tramp} {vdd})
 Renb vdd_b en_b 1k
@@ -28,10 +24,6 @@ xbias_b vdd_b 0 en_b i_d_b i_bn_b i_bp_b saith_bias
 Vam_b i_d_b i_d_cb 0
 xbuf_b vdd_b 0 en_b i_bn_b vbg_b va_b va_b saith_buf
 xcore_b vdd_b 0 en_b i_d_cb i_bp_b va_b hyst_b trip_b saith_core
-cw_va_b va_b 0 15f
-cw_id_b i_d_b 0 15f
-cw_ibn_b i_bn_b 0 15f
-cw_ibp_b i_bp_b 0 15f
 .control
 set num_threads=1
 * Gear integration: trapezoidal rule rings on the emitter node's capacitive current.

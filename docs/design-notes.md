@@ -310,6 +310,18 @@ check the fault takes rise_trip to 89.91 to 90.61 C over the three corners.
    lets exit 1 through, and the script takes only figures that signoff recorded
    (spec/values.csv), so a failed run still stops the plots.
 
+The noise estimate's method (benches/noise.sp, moved here from the deck's header): servo off,
+the rising trip from a coarse and a fine .dc sweep, and the slope of V_D - TAP from t_rise - 1 to
+t_rise + 1 C; servo on at t_rise, .op, then .ac from a test current into V_D gives the comparator's
+gain A(f) = v(TRIP)/(V_D - TAP), and .noise at TRIP divided by A0 = |A(1 Hz)| gives the noise at
+the comparator's input of every device in the front end, weighted by |A(f)/A0|^2. The band is
+1 Hz to 1 GHz shaped by the comparator's response, since TRIP reaches FLAG through gates only;
+below 1 Hz the MOS flicker noise is a slow drift of the offset, which the mismatch and corner
+budgets hold. The bandgap is an ideal source: only its 20 kohm source resistance makes noise,
+printed apart (vbg_source_uv). Checked on the deck at tt: the kit's poly resistors make thermal
+noise in .noise without a flicker term (the divider's units give 12.7 uV of the 44 uV at the
+input), and starting the band at 0.01 Hz adds 3%.
+
 Noticed and left: in the wake runs VA dips below ground right after EN, to -0.34 V at -40 C
 for about 0.7 us and -0.25 V at 140 C (`make datasheet`, wake at tt): most likely the Miller
 capacitor coupling the output stage's gate as it falls. It lies inside blanking, and no figure
