@@ -20,7 +20,7 @@ Rvt vd_tol 0 1meg
 save v(vdd) v(en) v(flag) v(ready) v(hot) v(vd_tol) v(xdut.xafe.va) v(xdut.xafe.i_d)
 * TRIP too, for the datasheet's wake plot (wake.txt below); saving it changes no figure
 save v(xdut.trip)
-tran 5n 30u
+tran 20n 30u
 let half = v(vdd)[0]/2
 let tend = time[length(time)-1]
 meas tran t_en when v(en)=$&half rise=1
@@ -56,7 +56,7 @@ let id_settle_us = (t_vd - t_en) * 1e6
 let va_final_v = v(xdut.xafe.va)[length(time)-1]
 print correct_us ready_us settle_to_ready_us va_settle_us id_settle_us va_final_v
 * the waveforms of the datasheet's wake plot (docs/plot_datasheet.py), once the figures are printed:
-* on the 5 ns grid (linearize) and to 5 digits, about 0.4 MB
+* on the 20 ns grid (linearize) and to 5 digits, about 0.1 MB
 linearize v(en) v(xdut.xafe.va) v(ready) v(flag) v(xdut.trip)
 set wr_singlescale
 set wr_vecnames

@@ -10,8 +10,8 @@ export DESIGN_NAME     = saith_seq
 export DESIGN_NICKNAME = saith_seq
 export PLATFORM        = sky130hd
 
-# rtl/saith_seq.sv uses SystemVerilog (logic, always_ff, W'(N) casts): the slang front end,
-# as syn/saith_seq.ys does. The kit's clock gate is a Liberty cell, read as a black box.
+# rtl/saith_seq.sv uses SystemVerilog (logic, always_ff, W'(N) casts): the slang front end.
+# The kit's clock gate is a Liberty cell, read as a black box.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(SAITH_ROOT)/rtl/saith_seq.sv
 export SDC_FILE           = $(SAITH_FLOW)/constraint.sdc
@@ -24,7 +24,7 @@ export SLOW_LIB_FILES  = $(SAITH_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(SAITH_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# About 40 cells with the flow's port buffers, on a tall narrow die: the sequencer is the
+# About 34 cells, on a tall narrow die: the sequencer is the
 # macro's right-hand column (layout/saith.tcl), and its width is the macro's. 68 sites by 22
 # rows, margins of 6 sites and 1 row for the pins; two metal4 straps (13.57 um apart) fit.
 export DIE_AREA  = 0 0 36.8 65.28
@@ -33,6 +33,15 @@ export CORE_AREA = 2.76 2.72 34.04 62.56
 # tforce, flag and ready on the right, the macro's edge.
 export IO_CONSTRAINTS = $(SAITH_FLOW)/io.tcl
 export PLACE_DENSITY = 0.5
+
+# The sequencer runs as transistors in every whole-circuit bench, so its gates are kept few: no
+# port buffers (the macro's pins reach the sequencer's gates directly over a few tens of um, and
+# its outputs drive the core's switch and the SoC at 1 MHz), and a clock tree of clkbuf_2 for its
+# seven flops. The tree of clkbuf_16 and the six port buffers that the flow chose by default
+# held 168 of its 540 transistors and made the macro's benches 1.5 times slower (SAITH design
+# notes).
+export DONT_BUFFER_PORTS = 1
+export CTS_BUF_LIST      = sky130_fd_sc_hd__clkbuf_2
 
 # The kit's own cell layouts ($PDK_ROOT), not the platform's copy: there
 # sky130_fd_sc_hd__clkdlybuf4s15_1 is an older drawing whose poly contacts Magic reads as

@@ -185,7 +185,7 @@ def run_case(case, header, netlist, folder):
         f".param {params}",
         ".control",
         "save v(flag) v(ready) v(vdd) v(en) v(tforce)",
-        f"tran 5n {case.stop:.9g}",
+        f"tran 20n {case.stop:.9g}",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata func_{case.name}.txt v(flag) v(ready) v(vdd)",
         ".endc", ".end", ""]))

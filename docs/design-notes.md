@@ -81,6 +81,11 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
 2. **The tie cell's open output read as a missing input.** In Yosys's JSON a cell's pin
    directions list only connected pins. Fix: saith.seqnet takes directions from the
    Liberty cells that Yosys writes into the same JSON.
+3. **The benches simulated other gates than the flow drew.** The project's Yosys script made 24
+   cells; the flow synthesised rtl/saith_seq.sv again and drew 40 (its port buffers, clock tree
+   and resizing). Fix: make runs the flow once (flow/run.sh in build/flow) and the flow's final
+   gate netlist goes into SPICE (Yosys reads 6_final.v against the kit's Liberty, saith.seqnet
+   writes it); the project's synthesis script went.
 
 ## Benches
 
@@ -295,6 +300,47 @@ check the fault takes rise_trip to 89.91 to 90.61 C over the three corners.
    `sta::worst_slack -max/-min`, which returns ns.
 5. **Verilator rejected the lint waiver file.** A comment that begins with "Verilator" is read
    as a pragma. Fix: the comment was reworded.
+
+## The macro drawn whole (layout/saith.tcl) and the flow's sequencer
+
+Floorplan: the buffer (mirrored in the 135-degree line) on the left, the core beside it, the
+reference in the core's empty area over the comparator (same orientation), and the sequencer as a
+36.8 x 65.28 um column on the right, outside the substrate tap ring. The sequencer faces the
+comparator's output side (its inverters and TRIP), not its inputs: V_D and TAP enter the
+comparator from its left, and the pnp lies in the core's middle. Left of the core, the sequencer
+would put TRIP and HYST across the divider and the pnp; here they run about 40 um each.
+
+1. **Cell names clashed between the three analog GDS.** The kit's generator names its cells by a
+   hash of the parameters, so nfet_01v8_QZED9V is in the core, the reference and the buffer, and
+   pfet_01v8_F4EN92 in the core and the reference; Magic reused the first definition, with only
+   "cell definition reused" in its log. `gds unique` with read-only cells then wrote a GDS that
+   KLayout could not read ("Structure name not found"). Fix: the reference and the buffer are
+   read as editable cells and their device cells renamed saith_bias_* and saith_buf_*; the core
+   and the sequencer are read read-only.
+2. **The core redrawn on read.** Read as editable, the core's copy of the kit's pnp cell was
+   redrawn by Magic (layers 82/44, 93/44, 94/20 and 236/0 changed). Fix: the core is read
+   read-only and written back as it was read.
+3. **Top-level wires painted into the reference.** The helpers that load a child cell to read
+   its labels left it as the edit cell. Fix: each returns to saith.
+4. **Every stripe at one x.** `findlabel` with the box in another cell's window kept the old
+   value. Fix: the box is set in the loaded cell first, and a missing label stops the script.
+5. **The sequencer placed 2.48 um high.** The flow's die boundary becomes the cell's FIXED_BBOX,
+   by which `getcell` places it, while the painted box starts at y = 2.48; EN, CLK, TFORCE and
+   FLAG missed the sequencer's pins, and LVS reported "port EN lacks 1 nfet_01v8 gate". Fix:
+   placed and transformed by FIXED_BBOX.
+6. **DRC in a kit cell of the sequencer.** The flow platform's copy of
+   sky130_fd_sc_hd__clkdlybuf4s15_1 is an older drawing whose poly encloses a licon by 0.07 um,
+   which Magic reports as licon.8a, and the macro's LVS lost that buffer's gate. Fix: the flow
+   takes the kit's own cell GDS (`override export GDS_FILES` in flow/config.mk).
+7. **EN failed the antenna check.** About 340 um of metal3 reaching gates only gave a ratio of
+   632 against 400. Fix: the kit's diode (diode_pw2nd_05v5, 1 x 1 um) on EN, in the layout and
+   in spice/saith.spice; its size is written in um, since the kit's models set scale=1u. VBG,
+   CLK and TFORCE pass with no diode.
+8. **Metal3 notches at wire corners.** L-shaped joins of wires ending on their centre lines left
+   notches (m3.1). Fix: each segment grows by w/2 at its ends.
+9. **LEF pins off their metal.** `lef write` grew the 0.8 x 0.3 um pin rectangles by 0.24 um
+   beyond their metal, which signoff's LEF check refused. Fix: 1.0 x 0.4 um pin rectangles, and
+   the supply pins cover whole stripes.
 
 ## Datasheet plots (docs/plot_datasheet.py) and the noise estimate (benches/noise.sp)
 
