@@ -169,14 +169,20 @@ mismatch: setup all
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# signoff run starts the benches of every corner at once: func shares the cores with two workers.
+# The configurations run at once, each into its own log (they share no file but the built
+# tree, which none of them writes); func shares the cores with three workers a corner. Each
+# log is printed whole, and a verdict other than SIGNOFF PASS or OPEN fails the target.
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; SAITH_FUNC_JOBS=2 signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
-	@echo "== signoff/pending: what is not met or not built yet"; grep -v '^#' signoff/pending | grep . || echo '(none)'
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  SAITH_FUNC_JOBS=3 signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait; \
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "== signoff/pending: what is not met or not built yet"; grep -v '^#' signoff/pending | grep . || echo '(none)'; \
+	exit $$status
 
 test: setup all pytest signoff
 

@@ -1,5 +1,7 @@
 * SAITH whole macro with supply, 1 MHz clock and output loads, shared by func, wake, supply, wake_late_vbg
 * Each bench drives EN, VBG and TFORCE itself, through a source resistance.
+* KLU: the extracted macro's matrix factors in half the time (no .noise runs on these decks).
+.option klu
 .include ../spice/saith_afe.spice
 .include ../spice/saith.spice
 

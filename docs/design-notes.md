@@ -123,6 +123,25 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
    study/crossings.toml pm`), every crossing meets 55 deg: the least is 57.8 deg at ff, 1.7 V,
    140 C; then fs 1.7 V 140 C 62.6, tt poly low 67.4, sf 1.7 V 140 C 69.3; every other above 70.
 
+5. **Sign-off too slow on the extracted macro.** The first whole `signoff run
+   signoff/saith.toml` with the macro extracted took 1331 s in its spec check alone, and the
+   three configurations about 37 min together, against 20 min for CI. Cause: the sequencer. On
+   an 8 us wake deck, saith_afe alone took 2 s and 2036 Newton iterations; with the flow's 40
+   gates (540 transistors, as the kit's SPICE) beside it, 30 s and 7860. The flow's default
+   clock tree of three clkbuf_16 and its six port buffers held 168 of those transistors, and
+   each clock edge cost about 36 time steps at reltol 1e-4. Fix: the flow draws no port buffers
+   and builds its clock tree from clkbuf_2 (34 gates, 420 transistors; its slacks and violations
+   unchanged: flow/config.mk), which took that deck to 20 s; and the whole-macro decks (wake,
+   func's cases) limit their step to 20 ns, not 5 ns, which took a 30 us wake run from 86 s to
+   57 s (5156 time steps against 9530), with every figure within 0.01 us (tt, -40 C: correct_us
+   14.497 both, va_settle_us 2.954 against 2.961; decks copied from `signoff sim` runs). The
+   supply deck keeps its 2 ns limit: at 5, 10 and 20 ns idd_off read 16.39, 16.60 and 16.61 nA
+   against 17.26 nA, a 4% error in the integrated clock-pin charge, and it is one run. The
+   whole-macro decks also take ngspice's KLU solver (benches/macro.cir), 13% faster on the
+   wake deck (two pairs of runs side by side: 78 s against 90 s) with the same figures; the
+   other decks keep the default solver, since KLU breaks .noise. With these, and the three
+   configurations run at once by `make signoff`, CI's time is in the README.
+
 ## Drawn core (layout/saith_core.tcl)
 
 1. **Resistor units lost their implant.** A GDS written in a Magic session after its full
