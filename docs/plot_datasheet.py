@@ -1,4 +1,4 @@
-"""The generator of SAITH's datasheet plots (docs/*.png, all but the layout's picture).
+"""The generator of SAITH's datasheet plots (docs/*.png, all but the layout pictures).
 
 `make datasheet` runs the signoff sim commands in RUNS below, each into its folder under
 build/datasheet, and then this script, which reads what the benches left in their run folders and
@@ -10,8 +10,8 @@ writes five PNGs into docs/:
     buffer_loop_gain.png  the buffer's loop gain and phase at the corner of the worst phase margin
     idd_off_vs_temp.png   power-down supply current against temperature at tt and ff_hot
 
-Every plot names its run (command and corner) and whether the analog blocks were simulated as
-extracted layout or as schematics, read from each run's cells.spice. The script refuses a missing
+Every plot names its run (command and corner) and whether the macro or its analog blocks were
+simulated as extracted layout or as schematics, read from each run's cells.spice. The script refuses a missing
 or garbled input (a missing file or figure, a ragged or non-numeric row, a scale that does not
 rise, a trip that saith.trip refuses): it prints what is wrong and exits 1, and plots nothing for
 that figure. It never plots a default.
@@ -38,7 +38,7 @@ from saith import wrdata  # noqa: E402
 from saith.trip import SweepError, read_sweep, trip  # noqa: E402
 
 # Each run's folder under BUILD and the command that fills it (the Makefile's datasheet target runs
-# these, with --out BUILD/FOLDER and -j 2 at most).
+# these, with --out BUILD/FOLDER and -j DATASHEET_JOBS).
 RUNS = {
     "trip": "signoff sim signoff/saith.toml trip --corner tt,ss_cold,ff_hot --samples 0",
     "mismatch": "signoff sim signoff/saith.toml trip --corner tt --samples 30",
@@ -52,6 +52,7 @@ WAKE_TEMPS = (-40, 140)
 SUPPLY_CORNERS = ("tt", "ff_hot")
 SUPPLY_TEMPS = (-40, 0, 27, 60, 100, 140)
 ANALOG = ("saith_bias", "saith_buf", "saith_core")
+MACRO = "saith"
 DPI = 100
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
@@ -94,8 +95,9 @@ def corner_no_temp(folder):
 
 def netlist_kind(folders):
     """What the runs simulated, from the header line that signoff writes for each cell in cells.spice:
-    '* saith_core, extracted by Magic' for a drawn block, '* NAME' alone for a schematic."""
-    kinds, gates = set(), False
+    '* saith_core, extracted by Magic' for a drawn block, '* NAME' alone for a schematic. A run of
+    the whole macro holds saith (the macro, drawn whole); a front-end run holds the three blocks."""
+    kinds, gates, whole = set(), set(), set()
     for folder in folders:
         cells = folder / "cells.spice"
         if not cells.is_file():
@@ -105,18 +107,24 @@ def netlist_kind(folders):
             match = re.match(r"\*\s+(\w+)(?:,\s*(.*))?$", line)
             if match:
                 notes[match.group(1)] = match.group(2) or ""
-        for cell in ANALOG:
+        judged = (MACRO,) if MACRO in notes else ANALOG
+        whole.add(judged == (MACRO,))
+        for cell in judged:
             if cell not in notes:
                 raise InputError(f"{cells}: no header line for {cell}")
             kinds.add("extracted" if "extracted" in notes[cell] else "schematic")
-        gates = gates or any(name.startswith("sky130_fd_sc_") for name in notes)
+        gates.update("extracted" if "extracted" in note else "schematic"
+                     for name, note in notes.items() if name.startswith("sky130_fd_sc_"))
+    what = {(True,): "the macro", (False,): "analog blocks"}.get(tuple(whole), "macro and analog blocks")
     if kinds == {"extracted"}:
-        text = "analog blocks as extracted layout (Magic, capacitance only)"
+        text = f"{what} as extracted layout (Magic, capacitance only)"
     elif kinds == {"schematic"}:
-        text = "analog blocks as schematics"
+        text = f"{what} as schematics"
     else:
-        text = "analog blocks partly as extracted layout, partly as schematics"
-    return text + (", kit gates as schematics" if gates else "")
+        text = f"{what} partly as extracted layout, partly as schematics"
+    if gates:
+        text += ", kit gates " + ("as extracted layout" if gates == {"extracted"} else "partly as schematics")
+    return text
 
 
 def figure(folder, name, count=1):
@@ -254,6 +262,9 @@ def wake(build, out):
     for column, temp in enumerate(WAKE_TEMPS):
         folder = run_folder(build, "wake", "wake", at_name("tt", temp))
         folders.append(folder)
+        # VA is a net of the macro's top level: v(xdut.xafe.va) in the schematic, and
+        # v(xdut.xafe_va) where signoff names the flat extraction's nets
+        names[1] = (va_column(folder / "wake.txt"), "VA")
         data = table(folder / "wake.txt", [n for n, _ in names])
         correct, ready = figure(folder, "correct_us")[0], figure(folder, "ready_us")[0]
         time_us = data["time"] * 1e6
@@ -272,6 +283,18 @@ def wake(build, out):
                   f"{netlist_kind(folders)}"])
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     save(fig, out / "wake.png")
+
+
+def va_column(path):
+    """The name under which a wake run wrote VA: the schematic's or the extraction's, not both."""
+    try:
+        header = path.read_text(errors="replace").splitlines()[0].split()
+    except (OSError, IndexError):
+        raise InputError(f"{path}: no header line") from None
+    found = [name for name in ("v(xdut.xafe.va)", "v(xdut.xafe_va)") if name in header]
+    if len(found) != 1:
+        raise InputError(f"{path}: {len(found)} columns for VA in the header {header}")
+    return found[0]
 
 
 def buffer_loop_gain(build, out):

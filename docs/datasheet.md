@@ -9,16 +9,18 @@ flag asserted.
 
 ## Where the figures come from
 
-Every figure names its run and corner, and whether it comes from the **extracted** layout (the
-reference, the buffer and the core are drawn in Magic and simulated as extracted, capacitance
-only), the **schematic**, or the **model**. Where a bench holds the sequencer, it runs as the
-kit's standard cells from their SPICE netlists. The gates that load TRIP, FLAG and READY are
-also kit cells, which is why signoff marks those rows "schematic". The wiring between the
-blocks carries estimated loads, because the macro's top level is not drawn (see "Limitations").
+Every figure names its run and corner, and whether it comes from the **extracted** layout, the
+**schematic**, or the **model**. SAITH is drawn as one macro: the whole-circuit benches
+simulate its extracted netlist (the reference, the buffer and the core as drawn in Magic, the
+top-level wiring, and the sequencer's kit cells as the OpenROAD flow drew them, capacitance
+only). The front-end benches (trip, pm, start-up, line, noise, the model's block records)
+simulate the analog blocks' extracted netlists without the top level, which adds tens of fF to
+nodes that carry pF. The kit gates that load TRIP, FLAG and READY are simulated from the
+kit's own layout, extracted.
 
 | run | what | how |
 |---|---|---|
-| S | `signoff run signoff/saith.toml` and `signoff run signoff/saith_core.toml` on the release tree (CI runs both; 2026-12-25) | every row at its corners |
+| S | `signoff run` on signoff/saith.toml, signoff/saith_core.toml and signoff/saith_macro.toml, in CI's run of this tree (`bash .ci/run` on a clean clone, 2026-12-25) | every row at its corners |
 | D | `make datasheet` (the `signoff sim` runs listed in docs/plot_datasheet.py, into build/datasheet) | the plots below, and the noise estimate |
 | X | `make study-cross`, `make study-res` (SAITH design notes, "Crossing study") | crossings of process, supply and temperature |
 | W | `make wake-late` (bench wake_late_vbg, tt, 140 C) | VBG arriving after READY |
@@ -30,15 +32,21 @@ process and supply.
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 1.7 to 1.95 V; one domain for the analog blocks and the logic |
-| EN | in | 1 = on. Hold it low while VDD ramps (there is no power-on reset), and raise it only once VBG is valid |
-| CLK | in | 1 MHz from the SoC; counted only while EN is high (clock-gated inside) |
-| VBG | in | the SoC's 1.2 V bandgap voltage; a MOS gate, no DC load |
-| TFORCE | in | test: 1 forces the tripped state (HYST and FLAG high); hold it at 0 in use |
-| FLAG | out | 1 = the PA must be off: over temperature, not ready, or forced |
-| READY | out | 1 once blanking has ended, 14 to 15 us after EN |
+Side and metal from the LEF (build/layout/saith.lef); positions in um from the macro's
+lower-left corner.
+
+| pin | direction | side, metal | function |
+|---|---|---|---|
+| VDD, VSS | supply | metal4 stripes, bottom edge to top (VDD 8, VSS 7) | 1.7 to 1.95 V; one domain for the analog blocks and the logic |
+| EN | in | left, metal3, y = 94.2 | 1 = on. Hold it low while VDD ramps (there is no power-on reset), and raise it only once VBG is valid |
+| CLK | in | right, metal3, y = 33.44 | 1 MHz from the SoC; counted only while EN is high (clock-gated inside) |
+| VBG | in | left, metal3, y = 95.4 | the SoC's 1.2 V bandgap voltage; a MOS gate, no DC load |
+| TFORCE | in | right, metal3, y = 30.72 | test: 1 forces the tripped state (HYST and FLAG high); hold it at 0 in use |
+| FLAG | out | right, metal3, y = 29.36 | 1 = the PA must be off: over temperature, not ready, or forced |
+| READY | out | right, metal3, y = 32.08 | 1 once blanking has ended, 14 to 15 us after EN |
+
+FLAG and READY come straight from the sequencer's kit gates (a sky130_fd_sc_hd __1 gate and a
+flop), with no output buffer: buffer them in the SoC where they drive far.
 
 ## Modes
 
@@ -78,31 +86,32 @@ Figures at tt / ss_cold / ff_hot unless a single corner is named.
 | rising trip | hysteresis forced cold | 114.83 / 115.29 / 114.45 C | 105 to 125 C | extracted | S |
 | falling release | hysteresis forced hot | 75.09 / 75.59 / 74.77 C | 65 to 85 C | extracted | S |
 | hysteresis | rise less fall | 39.74 / 39.70 / 39.68 C | at least 25 C | extracted | S |
-| rising trip over the crossings | 11 process, supply and temperature crossings | 113.88 to 115.67 C | 105 to 125 C | extracted | X |
+| rising trip over the crossings | 11 process, supply and temperature crossings | 113.87 to 115.67 C | 105 to 125 C | extracted | X |
 | rising trip, poly sheet alone low / high | tt, pnp held at nominal | 117.69 / 112.53 C | | extracted | X |
 | rising trip shift, 1.7 to 1.95 V | | 0.38 / 0.38 / 0.36 C | stretch: at most 1 C | extracted | S |
-| rising trip sigma, mismatch | tt, 30 fixed-seed samples | 0.95 C (mean 114.75 C) | at most 2.5 C | extracted | S, D |
-| falling release sigma, mismatch | tt, 30 samples | 0.99 C (mean 75.00 C) | at most 2.5 C | extracted | S, D |
+| rising trip sigma, mismatch | tt, 30 fixed-seed samples | 0.98 C (mean 114.65 C) | at most 2.5 C | extracted | S, D |
+| falling release sigma, mismatch | tt, 30 samples | 1.03 C (mean 74.89 C) | at most 2.5 C | extracted | S, D |
 | trip noise | tt, at the rising trip | 0.023 C rms (estimate from .noise) | | extracted | D |
-| enabled supply current | tt, 27 C, clock running, after READY | 12.79 uA | at most 40 uA | extracted | S |
-| power-down supply current | tt, 27 C, EN low, clock running | 9.66 nA | at most 200 nA | extracted | S |
-| power-down supply current | tt / ff, 140 C | 102 / 539 nA | | extracted | D |
-| EN to READY, FLAG correct to the end | -40 and 140 C | 14.50 / 14.50 / 14.50 us | at most 20 us | extracted | S |
-| reference start-up | from EN and from a slow VDD ramp, the later | 0.79 / 1.28 / 0.61 us | at most 5 us | extracted | S |
-| buffer phase margin | worse hysteresis state | 73.8 / 87.6 / 57.7 deg | at least 55 deg | extracted | S |
-| buffer unity-gain frequency | | 2.10 / 1.77 / 2.45 MHz | | extracted | S |
+| enabled supply current | tt, 27 C, clock running, after READY | 13.02 uA | at most 40 uA | extracted | S |
+| power-down supply current | tt, 27 C, EN low, clock running | 17.28 nA | at most 200 nA | extracted | S |
+| power-down supply current | tt / ff, 140 C | 113 / 584 nA | | extracted | D |
+| EN to READY, FLAG correct to the end | -40 and 140 C, the whole macro extracted | 14.50 / 14.50 / 14.50 us | at most 20 us | extracted | S |
+| reference start-up | from EN and from a slow VDD ramp, the later | 0.78 / 1.29 / 0.60 us | at most 5 us | extracted | S |
+| buffer phase margin | worse hysteresis state | 84.1 / 97.1 / 69.0 deg | at least 55 deg | extracted | S |
+| buffer unity-gain frequency | | 2.22 / 1.92 / 2.50 MHz | | extracted | S |
 | closed-loop function | either side of each trip, at -40 and 140 C, TFORCE keep and drop, EN cycled | 0 / 0 / 0 wrong flags | 0 | extracted | S |
 | model's trip against the transistors | worse of rise and fall | 0.08 / 0.25 / 0.08 C | at most 1.5 C | model | S |
 | sequencer bench | Icarus, around the front end's model | 0 failures of 1463 checks | 0 | model and RTL | S |
 | sequencer reset test | from unknown inputs and state | 0 unknown outputs | 0 | RTL | S |
-| sequencer setup / hold slack | OpenROAD flow, sky130hd, slow and fast, 5% derate, 1 MHz | 596.9 / 0.147 ns | at least 0 | flow | S |
+| sequencer setup / hold slack | OpenROAD flow, sky130hd, slow and fast, 5% derate, 1 MHz | 597.7 / 0.161 ns | at least 0 | flow | S |
 | sequencer routing | detailed-route violations | 0 | 0 | flow | S |
 
-Areas: the core (sensor, divider with its switch, comparator) 133.0 x 106.3 um; the reference
-78 x 44 um; the buffer 83 x 30 um (each drawn as its own cell). The sequencer, routed by the
-flow in a 60 x 60 um block, is 40 kit cells (7 flops, the clock gate, 4 clock buffers, 6 repair
-buffers and 22 gates; 477 um2 at 31% utilization; run S's flow). DRC (the kit's KLayout deck
-and Magic's full rules) finds no error in the three drawn cells, and LVS matches each (run S).
+Areas: the macro is 211.6 x 126.4 um, 26,746 um2 (run S's LEF check), with the core (sensor,
+divider with its switch, comparator) 133.0 x 106.3 um, the reference 78 x 44 um, the buffer
+83 x 30 um and the sequencer's die 36.8 x 65.28 um inside it. The sequencer is 34 kit cells
+(7 flops, the clock gate, 4 clkbuf_2 of its clock tree, 21 gates and a tie cell), routed by
+the flow. DRC (the kit's KLayout deck and Magic's full rules) finds no error in the macro or
+its three analog cells, and LVS matches each: the macro 606 devices and 8 ports (run S).
 
 ## Curves
 
@@ -119,7 +128,7 @@ The rising and falling trips of the 30 fixed-seed mismatch samples at tt (extrac
 
 ![Wake](wake.png)
 
-The wake at -40 and 140 C, tt (EN, VA, READY, FLAG, TRIP; extracted, run D). TRIP toggles while
+The wake at -40 and 140 C, tt (EN, VA, READY, FLAG, TRIP; the whole macro extracted, run D). TRIP toggles while
 the front end settles; READY blanks it.
 
 ![Buffer loop gain](buffer_loop_gain.png)
@@ -128,12 +137,18 @@ The buffer's loop gain and phase at ff_hot, its worst corner (extracted, run D).
 
 ![Power-down current](idd_off_vs_temp.png)
 
-Power-down current against temperature at tt and ff (extracted, run D):
+Power-down current against temperature at tt and ff (the whole macro extracted, run D):
 
 | corner | -40 C | 0 C | 27 C | 60 C | 100 C | 140 C |
 |---|---|---|---|---|---|---|
-| tt | 7.52 | 8.01 | 9.66 | 12.24 | 30.82 | 101.83 nA |
-| ff | 13.57 | 18.44 | 24.63 | 47.67 | 150.05 | 539.28 nA |
+| tt | 14.73 | 15.04 | 17.28 | 20.74 | 38.04 | 113.32 nA |
+| ff | 21.44 | 25.74 | 33.51 | 58.48 | 161.32 | 584.42 nA |
+
+![The drawn macro](saith_layout.png)
+
+The macro's layout, 211.6 x 126.4 um: the buffer, the core, the reference over the comparator
+and the sequencer on the right, inside and beside the tap ring, with the metal4 supply
+stripes (layout/saith.tcl; picture by `make layout-png`).
 
 ![The drawn core](saith_core_layout.png)
 
@@ -142,11 +157,23 @@ The core's layout: the divider array on the left, the pnp and the comparator on 
 
 ## Application notes
 
+### Placing the macro
+`make` writes the macro's GDS and LEF: build/layout/saith.gds and build/layout/saith.lef
+(MACRO saith, CLASS BLOCK, 211.6 x 126.4 um). Connect VDD and VSS by dropping the SoC's
+vias onto the metal4 stripes: they run the macro's full height (the two over the buffer's
+capacitor start at y = 91.6 um) on a 27.14 um pitch a net. The macro holds no metal5, so the
+SoC's metal5 grid may cross it anywhere. Signal pins are on metal3 at the left edge (EN,
+VBG) and the right edge (CLK, TFORCE, FLAG, READY). The LEF obstructs metal1 to metal3 over
+the whole macro, but metal4 only over the buffer's capacitor: keep the SoC's metal4
+signals, its clocks above all, off the macro, since V_D and the bias currents run on metal3
+below. Magic's antenna check on the macro finds no violation; EN carries the kit's antenna
+diode (1 x 1 um), and its LEF gives each pin's gate and diffusion areas.
+
 ### VBG before EN
 The tap is a ratio of VBG, so a missing VBG reads cool. Raise EN only once VBG is valid, and
-keep EN low while it is not. Recorded case (run W; extracted blocks, tt, 140 C): with EN raised
-before the bandgap, and VBG arriving 18.5 us after EN, FLAG falls at READY (14.50 us after EN)
-and stays low for 5.04 us, until 19.54 us after EN. The PA would run for 5 us on a die at 140 C.
+keep EN low while it is not. Recorded case (run W; the whole macro extracted, tt, 140 C): with EN
+raised before the bandgap, and VBG arriving 18.5 us after EN, FLAG falls at READY (14.50 us
+after EN) and stays low for 5.02 us, until 19.52 us after EN. The PA would run for 5 us on a die at 140 C.
 A VBG-valid monitor is beyond this macro.
 
 ### EN in simulation
@@ -172,9 +199,9 @@ periodic noise analysis, and its devices are silent in transient. A DC servo hol
 VDD/2 at the rising trip. The noise at TRIP is referred to the comparator's input by its gain
 (144 dB, 98 kHz noise bandwidth), giving 44.3 uV rms. Dividing by the input's slope, 1.951 mV/C,
 gives 0.023 C rms. The comparator's own devices give 65% of the noise power, mostly its
-long-L load mirror. At ss_cold and ff_hot the estimate is 0.022 and 0.024 C rms (the same deck
-at those corners, run while the datasheet was written). That is small
-beside the mismatch sigma of 0.95 C, and the hysteresis of 40 C keeps the flag from chattering.
+long-L load mirror. At ss_cold and ff_hot the estimate is 0.022 and 0.024 C rms (the same deck at
+those corners: `signoff sim signoff/saith.toml noise --corner ss_cold,ff_hot --samples 0`). That is small
+beside the mismatch sigma of 0.98 C, and the hysteresis of 40 C keeps the flag from chattering.
 
 ### Models for SoC simulation
 - **model/saith.va** (Verilog-A, OpenVAF; `make model`): the macro with the die temperature as
@@ -194,13 +221,11 @@ beside the mismatch sigma of 0.95 C, and the hysteresis of 40 C keeps the flag f
 
 ## Limitations
 
-- The macro's top level is not drawn. The three analog blocks are drawn and extracted each as
-  its own cell, and the nets between them carry estimated wire loads (15 to 20 fF each).
-- The buffer's phase margin at ff_hot is 57.7 deg: the row's 55 deg holds, but the design's
-  own target of 60 deg at corners does not. The least of the crossings is 57.8 deg at ff,
-  1.7 V, 140 C.
-- At power-up VA dips below ground for about 0.7 us after EN (to -0.34 V at -40 C). The dip
-  lies inside blanking and moves no figure.
-- Power-down current rises steeply with temperature, to 539 nA at ff and 140 C (run D). The
-  power-down row holds at tt and 27 C only.
+- At power-up VA dips below ground for about 0.7 us after EN: to -0.34 V for 0.66 us at
+  -40 C and -0.23 V for 0.2 us at 140 C (tt, the whole macro extracted, run D). The dip lies
+  inside blanking and moves no figure.
+- Power-down current rises steeply with temperature, to 584 nA at ff and 140 C (run
+  D). The power-down row holds at tt and 27 C only.
 - No internal power-on reset: EN must be held low while VDD ramps.
+- The LEF leaves metal4 open between the supply stripes (see "Placing the macro").
+- FLAG and READY have no output buffer (see "Pins").

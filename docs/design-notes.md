@@ -119,7 +119,7 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
    T = (Tv Ti - 1)/(Tv + Ti + 2). The figures now (`signoff sim signoff/saith.toml pm --corner
    tt,ss_cold,ff_hot`, worse HYST state first): tt 73.8 / 78.0, ss_cold 87.6 / 90.7, ff_hot
    57.7 / 63.1 deg. The row (55 deg) holds; the architecture's target of 60 deg at corners does
-   not at ff_hot, and no circuit change was made for it. Rerun at the crossings (`signoff sim
+   not at ff_hot, and no circuit change was made for it then (mended since: "Buffer", note 3). Rerun at the crossings (`signoff sim
    study/crossings.toml pm`), every crossing meets 55 deg: the least is 57.8 deg at ff, 1.7 V,
    140 C; then fs 1.7 V 140 C 62.6, tt poly low 67.4, sf 1.7 V 140 C 69.3; every other above 70.
 
@@ -204,8 +204,34 @@ missing one; the renders used to check the drawings were made with it.
 
 ## Crossing study
 
-Run once, outside CI: `make study-cross` (study/crossings.toml: `signoff sim
-study/crossings.toml trip pm startup wake -j 3`). Two runs: on the schematics as they
+Run outside CI: `make study-cross` (study/crossings.toml: `signoff sim
+study/crossings.toml trip pm startup wake -j 3`). The latest run is on the drawn macro (this
+tree: the whole-circuit wake on the macro's extraction, the front-end benches on the analog
+blocks' extractions with no estimated loads, the buffer's new nulling resistor, the pm bench
+by Middlebrook's two injections; 20 min 51 s on 3 ngspice processes):
+
+| corner | rise | fall | hyst | pm | startup | wake | settled before READY |
+|---|---|---|---|---|---|---|---|
+| ss 1.95 V -40 C | 115.67 | 75.83 | 39.84 | 97.6 | 0.97 | 14.50 / 14.50 | 10.9 / 12.4 |
+| ss 1.95 V 140 C | 115.67 | 75.83 | 39.84 | 82.7 | 0.74 | 14.50 / 14.50 | 10.9 / 12.4 |
+| ss 1.7 V 140 C | 115.29 | 75.59 | 39.70 | 82.4 | 0.75 | 14.50 / 14.50 | 10.4 / 12.3 |
+| ff 1.7 V 140 C | 114.09 | 74.53 | 39.56 | 68.8 | 0.60 | 14.50 / 14.50 | 12.1 / 13.3 |
+| ff 1.95 V -40 C | 114.45 | 74.77 | 39.68 | 83.6 | 0.76 | 14.50 / 14.50 | 12.4 / 13.3 |
+| sf 1.7 V -40 C | 113.87 | 74.05 | 39.82 | 95.3 | 1.23 | 14.50 / 14.50 | 11.1 / 12.7 |
+| sf 1.7 V 140 C | 113.87 | 74.05 | 39.82 | 79.9 | 0.68 | 14.50 / 14.50 | 11.1 / 12.7 |
+| fs 1.7 V -40 C | 114.51 | 75.31 | 39.20 | 85.5 | 1.02 | 14.50 / 14.50 | 11.6 / 12.9 |
+| fs 1.7 V 140 C | 114.51 | 75.31 | 39.20 | 72.6 | 0.67 | 14.50 / 14.50 | 11.6 / 12.9 |
+| ss 1.7 V -40 C, res and cap low | 114.95 | 75.41 | 39.54 | 85.8 | 1.04 | 14.50 / 14.50 | 11.9 / 13.1 |
+| ff 1.95 V 140 C, res and cap high | 114.79 | 75.03 | 39.76 | 82.0 | 0.80 | 14.50 / 14.50 | 11.1 / 12.5 |
+| tt, poly alone high (sw_func_rdp 1.0) | 112.53 | 72.95 | 39.58 | 89.5 | 0.88 | 14.50 / 14.50 | 10.8 / 12.4 |
+| tt, poly alone low (sw_func_rdp 1.0) | 117.69 | 77.77 | 39.92 | 77.4 | 0.70 | 14.50 / 14.50 | 12.2 / 13.3 |
+
+Every row's limit is met at every crossing. The least margins: the buffer's 68.8 deg at ff,
+1.7 V, 140 C, against the architecture's 60 deg at corners and the row's 55; the start-up's
+1.23 us at sf, 1.7 V, -40 C (row 5 us); every wake 14.50 us, the front end settled 10.4 us or
+more before READY. The trips are those of the extracted-block run below to within 0.01 C.
+
+Two earlier runs: on the schematics as they
 stood before the layout (commit 4fe8c84 with the redrawn schematics; the estimated wire
 loads of the core in place), and on the drawn and extracted blocks (commit 14b20e7; trip
 sweeps of 1 C and 0.01 C, before the change in "Benches" above). ss carries res and cap

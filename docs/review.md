@@ -1,10 +1,13 @@
 # SAITH review table
 
-The findings of the SAITH design review of the plan (DR-1 to DR-15, three rounds), of the
-review of the first cut (FC-1 to FC-4) and of the review of the whole specification (WS-1 to
-WS-5), each with the test or run that closes it, or open with its reason. "signoff run" is `signoff run signoff/saith.toml`, which CI runs whole. Figures
-named "schematic" come from the first cut (commit 4fe8c84); the others are on the drawn
-and extracted analog blocks.
+The findings of the SAITH design review of the plan (DR-1 to DR-15, three rounds, with the
+third round's minor findings DR-m1 to DR-m3), of the review of the first cut (FC-1 to FC-4)
+and of the review of the whole specification (WS-1 to WS-5), each with the test or run that
+closes it, or open with its reason. "signoff run" is `signoff run signoff/saith.toml`, which
+CI runs whole beside signoff/saith_core.toml and signoff/saith_macro.toml. Figures named
+"schematic" come from the first cut (commit 4fe8c84). The rows closed before the macro was
+drawn give the figures of their own run, on the analog blocks extracted each on its own;
+the rows of the third round and WS-1 to WS-5 give CI's run of this tree, on the drawn macro.
 
 | id | finding | closed by | state |
 |---|---|---|---|
@@ -27,11 +30,11 @@ and extracted analog blocks.
 | FC-4 | the func bench ran two ngspice workers in one run folder | saith/func.py runs each case in a folder of its own, one worker a case, or SAITH_FUNC_JOBS where the caller shares the cores (tests/test_func.py) | closed |
 | DR-14 | the macro's metal4 stripes would short against the flow's alternating metal4 straps, and an SoC's metal5 grid would meet the block's own metal5 | flow/pdn.tcl: metal1 rails and metal4 straps with the pins on metal4, no metal5, routing up to metal3 (flow/config.mk); layout/saith.tcl runs the macro's VDD and VSS metal4 stripes on the sequencer's strap positions (27.14 um a net) and fails if its GDS holds metal5 (72/any or via4 71/44); `signoff run signoff/saith_macro.toml`: DRC, LVS and LEF pass (the LEF: VDD and VSS on metal4 stripes, signal pins on metal3) | closed |
 | DR-15 | the model's WARN fall, taken by a downward sweep, would be the main release | the warning threshold (SAITH architecture, section 11) is not built; this closes with the model bench's WARN agreement, once it is | open: not built |
-| DR-14/15 minor | the WARN comparator's own bias sink (I_BP2); the new nets and ports; I_W's mirror 4.5%, not 3% | with the warning threshold, not built | open: not built |
-| DR-14/15 minor | the I_D wire is V_D itself, a 30 kohm comparator input that crosses the top level | layout/saith.tcl: about 26 um of metal3 from the reference's I_D pin to the core's, between VSS wires (metal3, above and below, and beside its drop), crossing only I_BN and TAP at right angles, nothing digital; the reference placed over the comparator for it | closed |
-| DR-14/15 minor | the antenna list: the nets that reach only gates (EN, VBG, CLK, TFORCE) | layout/saith.tcl runs Magic's antenna check on the macro (make fails on a violation or if the check did not run): EN failed (ratio 632 against 400) and carries the kit's diode_pw2nd_05v5, 1 x 1 um, in layout and schematic; VBG, CLK and TFORCE pass; 0 violations | closed |
-| WS-1 | buffer phase margin 57.7 deg at ff_hot and 57.8 deg at ff, 1.7 V, 140 C, under the architecture's own 60 deg at corners | the nulling resistor: 52 um of res_high_po_0p35 (53 kohm at tt, 1.2/gm2 at ff_hot) for 90 um of 0p69 (SAITH design notes, "Buffer", note 3). pm, extracted, worse HYST state: @@PM@@; at every crossing at least 68.8 deg (ff, 1.7 V, 140 C; `signoff sim study/crossings.toml pm`); wake and start-up unchanged | closed |
+| DR-m1 | third round, minor: the WARN comparator's own bias sink (I_BP2); the new nets and ports; I_W's mirror 4.5%, not 3% | with the warning threshold, not built | open: not built |
+| DR-m2 | third round, minor: the I_D wire is V_D itself, a 30 kohm comparator input that crosses the top level | layout/saith.tcl: about 26 um of metal3 from the reference's I_D pin to the core's, between VSS wires (metal3, above and below, and beside its drop), crossing only I_BN and TAP at right angles, nothing digital; the reference placed over the comparator for it | closed |
+| DR-m3 | third round, minor: the antenna list: the nets that reach only gates (EN, VBG, CLK, TFORCE) | layout/saith.tcl runs Magic's antenna check on the macro (make fails on a violation or if the check did not run): EN failed (ratio 632 against 400) and carries the kit's diode_pw2nd_05v5, 1 x 1 um, in layout and schematic; VBG, CLK and TFORCE pass; 0 violations | closed |
+| WS-1 | buffer phase margin 57.7 deg at ff_hot and 57.8 deg at ff, 1.7 V, 140 C, under the architecture's own 60 deg at corners | the nulling resistor: 52 um of res_high_po_0p35 (53 kohm at tt, 1.2/gm2 at ff_hot) for 90 um of 0p69 (SAITH design notes, "Buffer", note 3). pm, extracted, worse HYST state: 84.1 / 97.1 / 69.0 deg at tt / ss_cold / ff_hot (CI's run of this tree), against 73.8 / 87.6 / 57.7; at every crossing at least 68.8 deg (ff, 1.7 V, 140 C; `signoff sim study/crossings.toml pm`); wake and start-up unchanged | closed |
 | WS-2 | benches opened with paragraphs on their figures and history (the wake deck's header ran to 14 lines) | the decks touched now open with a title line and at most a few short lines: wake, supply, wake_late_vbg, func.cir, pm, noise (its method moved to the SAITH design notes) | closed |
 | WS-3 | the benches simulated the project's own Yosys netlist (24 cells), not the one the flow draws (40 cells) | make runs the flow once (build/flow) and simulates its final gate netlist, 6_final.v into SPICE by saith.seqnet; syn/ is gone; the macro's LVS compares the same netlist with the drawn sequencer | closed |
-| WS-4 | the macro was a hard macro in name only: three separate layouts, the sequencer's only in a flow run, estimated loads between the blocks | layout/saith.tcl draws the macro whole (@@SIZE@@), with its LEF; the estimated wire loads are gone from spice/ and the benches; func, wake and supply simulate the extracted macro; signoff/saith_macro.toml: DRC, LVS (@@LVS@@), LEF, macro_wake and fault 5 | closed |
+| WS-4 | the macro was a hard macro in name only: three separate layouts, the sequencer's only in a flow run, estimated loads between the blocks | layout/saith.tcl draws the macro whole (211.6 x 126.4 um, 26,746 um2), with its LEF; the estimated wire loads are gone from spice/ and the benches; func, wake and supply simulate the extracted macro; signoff/saith_macro.toml: DRC, LVS (606 devices and 8 ports), LEF, macro_wake and fault 5 | closed |
 | WS-5 | rise_trip was printed "met on the schematic" because of the kit inverter that loads TRIP | that inverter, and the ones that load FLAG and READY, are [[cell]] entries simulated from the kit's layout, extracted (`parasitics = "c"`); no row of any configuration reads "on the schematic" in the runs of this tree | closed |
