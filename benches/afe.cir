@@ -1,6 +1,8 @@
 * SAITH front-end leg, shared by the trip and line benches
 * EN high and HYST from hyst_s through 1 kohm, 1.2 V bandgap through 20 kohm, TRIP loaded by a kit gate.
 .include ../spice/saith_afe.spice
+* KLU: the temperature sweeps solve about a fifth faster, to the same trips (no .noise here)
+.option klu
 
 .subckt afe_leg vsup hyst_s trip
 Ren vsup en 1k

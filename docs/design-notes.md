@@ -138,8 +138,11 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
    supply deck keeps its 2 ns limit: at 5, 10 and 20 ns idd_off read 16.39, 16.60 and 16.61 nA
    against 17.26 nA, a 4% error in the integrated clock-pin charge, and it is one run. The
    whole-macro decks also take ngspice's KLU solver (benches/macro.cir), 13% faster on the
-   wake deck (two pairs of runs side by side: 78 s against 90 s) with the same figures; the
-   other decks keep the default solver, since KLU breaks .noise. With these, and the three
+   wake deck (two pairs of runs side by side: 78 s against 90 s) with the same figures, and so
+   does the front-end leg of the trip, line and model decks (benches/afe.cir): a trip deck at
+   tt took 31 s against 39 s, to the same trips to 0.01 C; the model's trip_err_c at tt went
+   from 0.0824 to 0.0823 C. The pm, startup and noise decks keep the default solver (KLU
+   breaks .noise). With these, and the three
    configurations run at once by `make signoff`, CI's time is in the README.
 
 ## Drawn core (layout/saith_core.tcl)
