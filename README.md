@@ -118,7 +118,7 @@ own mismatch draw.
 ## Results
 
 Every figure below is from CI's run of this tree (`bash .ci/run` on a clean clone, empty HOME,
-8 cores): `signoff run` on signoff/saith.toml (configuration `saith`, kind models),
+8 cores; 19 min 28 s): `signoff run` on signoff/saith.toml (configuration `saith`, kind models),
 signoff/saith_core.toml (`saith_core`, kind analog) and signoff/saith_macro.toml
 (`saith_macro`, kind analog), each SIGNOFF PASS. Every row is judged on extracted layout:
 the whole-circuit benches (func, wake, supply) simulate the macro's extracted netlist (the
@@ -176,7 +176,7 @@ Beside the rows, from the same run:
   to about +/-0.01 C.
 
 The model's trips against the transistors' (model bench, model less transistors): rising
-114.75 / 115.04 / 114.45 C against 114.83 / 115.29 / 114.45 C, falling 75.15 / 75.80 / 74.69 C
+114.75 / 115.04 / 114.46 C against 114.83 / 115.29 / 114.45 C, falling 75.15 / 75.80 / 74.69 C
 against 75.09 / 75.59 / 74.77 C; func's six closed-loop cases on the model, keep and drop
 included, give no wrong flag at any corner. The flow's slacks are those of the fast corner for
 hold (ff, -40 C, 1.95 V; 0.652 ns at the slow one) and of the slow one for setup (ss, -40 C,
@@ -264,11 +264,13 @@ signoff/, the three at once:
 
     make test
 
-`bash .ci/run` on a clean clone, with an empty HOME, took 18 min 42 s on 8 cores for this
-tree (make test 1122 s: the build, the flow's run included, about 2 min; then the three
-configurations at once, 16.5 min, the length of saith's run, whose benches took 868 s and its
-faults 120 s; saith_core and saith_macro ended 4 and 5 min after they started). These install the Python packages
-they import (requirements.txt) first; `bash .ci/run` also installs make and patch where they
+`bash .ci/run` on a clean clone, with an empty HOME, took 19 min 28 s on 8 cores for this
+tree (make test 1168 s: the build, the flow's run included, about 2 min; then the three
+configurations at once, about 17 min, the length of saith's run, whose benches took 907 s and
+its faults 131 s). The time varies by about a tenth between runs on this machine: 18 min 42 s
+and 21 min 7 s for the tree before the front-end decks took the KLU solver.
+
+These install the Python packages they import (requirements.txt) first; `bash .ci/run` also installs make and patch where they
 are missing. Other targets: `make` (build only: xschem netlists into build/cells, the
 sequencer through the flow into build/flow and build/seq, the layouts, the macro's GDS and
 LEF and its LVS netlist into build/layout and build/cells, the model into build/model),
