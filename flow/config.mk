@@ -24,9 +24,9 @@ export SLOW_LIB_FILES  = $(SAITH_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(SAITH_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# About 34 cells, on a tall narrow die: the sequencer is the
-# macro's right-hand column (layout/saith.tcl), and its width is the macro's. 68 sites by 22
-# rows, margins of 6 sites and 1 row for the pins; two metal4 straps (13.57 um apart) fit.
+# About 34 cells, on a tall narrow die: the sequencer is the macro's right-hand column
+# (layout/saith.tcl). 68 sites by 22 rows, margins of 6 sites and 1 row for the pins; two
+# metal4 straps (13.57 um apart) fit.
 export DIE_AREA  = 0 0 36.8 65.28
 export CORE_AREA = 2.76 2.72 34.04 62.56
 # Pin sides and places (flow/io.tcl): en, trip and hyst on the left, facing the core; clk,
