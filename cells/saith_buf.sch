@@ -24,19 +24,25 @@ T {M4 2/4: as M3} 605 -345 0 0 0.2 0.2 {}
 T {M1 20/2: input pair: near weak
 inversion for gm1, area for offset} 0 -215 0 0 0.2 0.2 {}
 T {M2 20/2: as M1} 600 -185 0 0 0.2 0.2 {}
-T {MCO 0.42/0.15: EN low:
-output PMOS gate to VDD} 755 -450 0 0 0.2 0.2 {}
+T {MCO 0.42/0.15: EN low: output PMOS
+gate to VSS, so CC holds 0 V (net3 = VA);
+at VDD it held VDD, and VA dipped to
+-0.36 V at enable} 600 -110 0 0 0.2 0.2 {}
 T {M6 9.4/4: output: 4.7x M4 (4.7 uA at
 M4's Vsg, no systematic offset); strong
 inversion keeps gm2 (30 uS) near gm1
 (24 uS): zero gm2/Cc near unity gain} 1030 -345 0 0 0.2 0.2 {}
-T {RZ 0p35 L=52: nulling, 53 kohm tt; 50 k at
-ff 140 C res low = 1.2/gm2 there (least gm2):
+T {RZ 0p35 L=54: nulling, 55 kohm tt; 52 k at
+ff 140 C res low = 1.25/gm2 there (least gm2):
 LHP zero near the output pole. 90 um of 0p69
 (40 k < 1/gm2 there) left 58 deg. 0p35: that R
 in half the length, a quarter of the area} 940 -255 0 0 0.2 0.2 {}
 T {CC 27x27: Miller Cc about 1.5 pF: unity
 gain gm1/Cc 2 MHz; slew 2 uA/Cc 1.3 V/us} 940 -135 0 0 0.2 0.2 {}
+T {MDS 4/1 lvt: EN low: M6's drain off VA
+(M6 is on); lvt to conduct at VA 1.2 V,
+L 1 for a leak of tens of pA at 27 C;
+W 8 cost 1.5 deg more at ff 140 C} 960 -215 0 0 0.2 0.2 {}
 N -640 -480 1140 -480 {}
 N -640 140 1140 140 {}
 N -480 -330 -480 -480 {}
@@ -100,9 +106,6 @@ N 520 -80 520 -110 {}
 N 400 -80 400 -10 {}
 N 520 -270 520 -220 {}
 N 520 -220 520 -170 {}
-N 720 -330 720 -480 {}
-N 720 -300 740 -300 {}
-N 740 -300 740 -480 {}
 N 920 -330 920 -480 {}
 N 920 -300 940 -300 {}
 N 940 -300 940 -480 {}
@@ -111,13 +114,15 @@ N 720 -220 800 -220 {}
 N 800 -220 840 -220 {}
 N 840 -220 840 -300 {}
 N 840 -300 880 -300 {}
-N 720 -270 720 -220 {}
+N 720 -220 720 -200 {}
 N 780 -190 760 -190 {}
 N 760 -190 760 140 {}
 N 800 -160 800 -140 {}
 N 800 -80 800 -50 {}
 N 800 -50 920 -50 {}
-N 920 -270 920 -50 {}
+N 920 -270 920 -230 {}
+N 920 -170 920 -50 {}
+N 920 -200 940 -200 {}
 N 920 -50 1220 -50 {}
 C {devices/iopin.sym} -640 -480 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -640 140 0 1 {name=p2 lab=VSS}
@@ -141,8 +146,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 260 -140 0 0 {name=M1 L=2 W=20 nf=1 mult=1 model=
 C {sky130_fd_pr/nfet_01v8.sym} 540 -140 0 1 {name=M2 L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -100 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 -100 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MCO L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=l6 sig_type=std_logic lab=EN}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -170 0 0 {name=MCO L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -170 0 0 {name=l6 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 720 -140 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -170 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M6 L=4 W=9.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -190 0 0 {name=RZ L=52 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -190 0 0 {name=RZ L=54 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -110 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=MDS L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l22 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 940 -200 0 1 {name=l23 sig_type=std_logic lab=VDD}

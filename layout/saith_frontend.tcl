@@ -519,9 +519,19 @@ proc draw_saith_buf {} {
     rect metal1 [expr {[lindex $g 2] - 0.1}] [lindex $g 1] [expr {$xN3 + 0.15}] [lindex $g 3]
     set yVA 23.5
     set xd [cx $d]
+
+    # ---- MDS: pfet_01v8_lvt 4/1 between M6's drain and VA, off while EN is low; gate on the
+    # ENB line under the VDD rail
+    set yB 27.5
+    set m [mos XMDS pfet_01v8_lvt 4 1 [expr {$x6 + 3.6}] $yVA top]
+    set ds [dict get $m S]; set dd [dict get $m D]; set dg [dict get $m G]
+    rect metal1 [lindex $d 0] [expr {$yVA - 1.65}] [lindex $ds 2] [expr {$yVA - 1.35}]
+    set xd [cx $dd]
     pad1 $xd $yVA
     hrun [expr {$xd - 0.2}] [expr {$xd + 1.1}] $yVA
     pad2 [expr {$xd + 0.9}] $yVA
+    vdrop [cx $dg] [lindex $dg 1] [expr {$yB + 0.2}]
+    pad1 [cx $dg] $yB
 
     # ---- risers: net1 (M1 drains to M3/M4 gates and MCG) and net3 (M2 drains to M4, M6, MCO, RZ)
     vdrop $xN1 [expr {$y1 - 0.2}] [expr {$yS - 0.1}]
@@ -531,12 +541,21 @@ proc draw_saith_buf {} {
     pad1 $xN3 $y3
     pad1 $xN3 $yM
 
-    # ---- enable clamps: MCG (net1) and MCO (net3) sit on their risers, drain column on the riser;
+    # ---- enable clamps: MCG (net1) sits on its riser, drain column on the riser; MCO (net3) below;
     # the EN inverter (MIP, MIN) and MCB (I_BN) in the left strip, MIN and MCB on the VSS rail.
-    foreach {name x} [list XMCG $xN1 XMCO $xN3] {
-        buf_clamp $name pfet_01v8 0.42 [expr {$x - 0.22}] $yS $yE
-    }
-    hrun 0 [expr {$xN3 - 0.02}] $yE                                  ;# EN line
+    buf_clamp XMCG pfet_01v8 0.42 [expr {$xN1 - 0.22}] $yS $yE
+    hrun 0 [expr {$xN1 - 0.02}] $yE                                  ;# EN line
+    # MCO: nfet below the well, drain onto the net3 riser by a metal2 hop
+    set m [buf_clamp XMCO nfet_01v8 0.42 [expr {$xN3 + 1.6}] 9.5 $yB]
+    set d [dict get $m D]
+    set xo [expr {[cx $d] + 0.7}]
+    rect metal1 [lindex $d 0] 9.35 $xo 9.65
+    pad1 $xo 9.5
+    hrun [expr {$xN3 - 0.2}] [expr {$xo + 0.2}] 9.5
+    pad1 $xN3 9.5
+    vdrop $xENB [expr {$yS + 0.15}] [expr {$yB + 0.2}]
+    pad1 $xENB $yB
+    hrun [expr {$xENB - 0.2}] [expr {[cx $d] - 0.2}] $yB              ;# ENB line
     set m [buf_clamp XMIP pfet_01v8 0.84 2.6 $yS $yE]
     set d [dict get $m D]
     rect metal1 [lindex $d 0] [expr {$yS - 0.15}] [expr {$xENB + 0.15}] [expr {$yS + 0.15}]
@@ -554,13 +573,13 @@ proc draw_saith_buf {} {
     vdrop 5.9 [expr {$yT - 0.15}] [expr {$yI + 0.2}]
     pad1 5.9 $yI
 
-    # ---- RZ: res_high_po_0p35, 4-leg generator serpentine (one device: the generator's l 13.94
-    # gives 4 legs and 3 bends, 52 um), on the substrate beside the well; both ends at the bottom:
+    # ---- RZ: res_high_po_0p35, 4-leg generator serpentine (one device: the generator's l 14.44
+    # gives 4 legs and 3 bends, 54 um), on the substrate beside the well; both ends at the bottom:
     # net3 on the left, net4 (to CC's top plate) on the right, where the 0p69 one had it.
     set xr [expr {$XC + 22.19}]; set yr 1.4
     set wr 0.35
     at $xr $yr $xr $yr
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRZ w $wr l 13.94 nx 4 snake 1 guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRZ w $wr l 14.44 nx 4 snake 1 guard 0
     set def [instance list celldef XRZ]
     load $def
     select top cell
