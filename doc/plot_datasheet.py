@@ -1,8 +1,8 @@
-"""The generator of SAITH's datasheet plots (docs/*.png, all but the layout pictures).
+"""The generator of SAITH's datasheet plots (doc/*.png, all but the layout pictures).
 
 `make datasheet` runs the signoff sim commands in RUNS below, each into its folder under
 build/datasheet, and then this script, which reads what the benches left in their run folders and
-writes five PNGs into docs/:
+writes five PNGs into doc/:
 
     trip_vs_temp.png      TRIP against temperature in both hysteresis states, tt, ss_cold, ff_hot
     trip_mismatch.png     rising and falling trips of the 30 mismatch samples at tt, mean and sigma
@@ -16,7 +16,7 @@ or garbled input (a missing file or figure, a ragged or non-numeric row, a scale
 rise, a trip that saith.trip refuses): it prints what is wrong and exits 1, and plots nothing for
 that figure. It never plots a default.
 
-    python3 docs/plot_datasheet.py [BUILD [DOCS]]     defaults: build/datasheet docs
+    python3 doc/plot_datasheet.py [BUILD [DOCS]]     defaults: build/datasheet doc
 """
 
 import re
@@ -372,10 +372,10 @@ def idd_off(build, out):
 
 def main(argv):
     if len(argv) > 2:
-        print("usage: python3 docs/plot_datasheet.py [BUILD [DOCS]]", file=sys.stderr)
+        print("usage: python3 doc/plot_datasheet.py [BUILD [DOCS]]", file=sys.stderr)
         return 2
     build = Path(argv[0]) if argv else ROOT / "build" / "datasheet"
-    out = Path(argv[1]) if len(argv) > 1 else ROOT / "docs"
+    out = Path(argv[1]) if len(argv) > 1 else ROOT / "doc"
     failed = 0
     for plot in (trip_vs_temp, trip_mismatch, wake, buffer_loop_gain, idd_off):
         try:

@@ -390,7 +390,7 @@ would put TRIP and HYST across the divider and the pnp; here they run about 40 u
    beyond their metal, which signoff's LEF check refused. Fix: 1.0 x 0.4 um pin rectangles, and
    the supply pins cover whole stripes.
 
-## Datasheet plots (docs/plot_datasheet.py) and the noise estimate (benches/noise.sp)
+## Datasheet plots (doc/plot_datasheet.py) and the noise estimate (benches/noise.sp)
 
 1. **The noise deck lost a figure between analyses.** "vector t_rise_c is not available": an
    ngspice vector belongs to the analysis that made it, and a later `.dc` changes the current
