@@ -62,6 +62,36 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
    most 1.28 us, idd_on 12.79 uA. The pm bench lost its estimated wire loads with the macro
    drawn; without them the old Rz read tt 74.2, ss_cold 87.9, ff_hot 58.1 deg.
 
+4. **VA below ground at enable.** CI's wake runs showed VA falling to -0.20 to -0.36 V for
+   about 0.7 us after EN at every corner. Cause: with EN low, MCO held M6's gate (net3) at VDD
+   while the divider held VA at 0 V, so the Miller capacitor sat charged to VDD. At enable the
+   OTA pulls net3 down at I_tail/Cc, and until net3 has fallen by M6's Vsg (about 0.55 V) M6
+   is off, so VA, held only by the divider's 300 kohm, follows net3 down through Cc (a scratch
+   deck of saith_afe on the schematics: -0.36 V at tt, -40 C, -0.39 V at ss, 1.95 V, -40 C).
+   Three fixes were tried on that deck and dropped:
+   - An lvt switch in series with Rz, Cc clamped to 0 V while EN is low. VA stayed above 0 V,
+     but the switch sits at net3's 0.9 to 1.25 V in the loop, so its resistance and its
+     leakage trade against each other: 8/0.35 leaked 8 nA at tt, 27 C (idd_off 25.0 nA against
+     17.3), 12/0.45 leaked 1.7 uA at ff, 140 C, and 8/1 all but opened at ss_cold (about 30
+     kohm at net3 = 0.9 V; buffer_pm -12 deg).
+   - M6's source switched and net3 clamped to VSS. When the source rises, M6's channel forms
+     and the drain's share of its charge pulls VA to -0.28 V in a nanosecond.
+   - net3 held at VDD less an NMOS threshold by a follower. -0.05 V at most corners but -0.22 V
+     at ff, 1.95 V, 140 C, where the follower's leakage sets net3.
+
+   Fix: MCO now clamps net3 to VSS (an NMOS on ENB), and MDS (pfet_01v8_lvt 4/1) opens M6's
+   drain from VA while EN is low. M6 idles on with its drain open and Cc idles at 0 V (net3 =
+   VA = 0), near its working voltage, so at enable M6 charges VA at once and pulls net3 up with
+   it through Cc. VA overshoots to 1.3 to 1.75 V for a few tens of ns, inside blanking, and
+   is within 1 mV of its final value 0.5 to 1.8 us after EN, against 1.1 to 3.6 us before. MDS
+   is long (L = 1) for a leak of tens of pA at 27 C, and narrow because W = 8 cost 1.5 deg more
+   at ff_hot on the schematics; RZ went from 52 to 54 um to recover the rest. Extracted, worse
+   HYST state: 84.8 / 98.1 / 69.5 deg at tt / ss_cold / ff_hot against 84.1 / 97.1 / 69.0
+   (`signoff sim signoff/saith.toml pm --corner tt,ss_cold,ff_hot`); start-up 0.80 / 1.29 /
+   0.61 us as before; idd_off 16.87 nA at tt (17.28 before) and 630 nA at ff_hot, 140 C (539
+   before, the lvt MDS leaking at 140 C). VA's lowest value at enable is the wake deck's
+   va_min_v (README, "Results").
+
 ## Sensor, divider and comparator
 
 1. **Comparator at ff 140 C, low input.** With the low-Vt pair's bodies on the tail, Vsg
@@ -86,6 +116,21 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
    and resizing). Fix: make runs the flow once (flow/run.sh in build/flow) and the flow's final
    gate netlist goes into SPICE (Yosys reads 6_final.v against the kit's Liberty, saith.seqnet
    writes it); the project's synthesis script went.
+
+4. **Power-down current rose with the drawn sequencer.** idd_off went from 9.66 to 17.28 nA at
+   tt when the benches began to simulate the flow's sequencer as drawn, and no cause was
+   recorded. Two runs of the extracted macro's supply deck at tt, 27 C (scratch copies of the
+   supply bench's deck, EN low, 4 to 9 us): 16.87 nA with the clock running, 0.95 nA with CLK
+   held low. So 15.9 nA is clock charge, the rest leakage of the whole macro. The sequencer
+   alone from the kit's SPICE (no wiring capacitance), every cell on its own supply in a
+   scratch deck: 8.85 nA in all, 8.43 nA of it the clock gate (dlclkp_1), whose clock
+   inverters toggle at 1 MHz while its latch holds GCLK low, every other cell under 0.04 nA,
+   and the flow's clock buffers behind the gate nothing. The earlier 9.66 nA simulated the
+   clock gate from the kit's SPICE, which carries no wiring capacitance inside the cell; drawn
+   and extracted, its clock pin costs about 15.9 nA, as the architecture's estimate of 26 fJ a
+   cycle (15 nA) has it. No cell that the flow adds draws current in power-down, so nothing
+   was removed: the clock gate is what keeps every flop still with EN low, and a gate that
+   draws less would have to be drawn by us.
 
 ## Benches
 
