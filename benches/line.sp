@@ -6,10 +6,10 @@
 Vdd vdd 0 {vdd}
 Vlo vdd_lo 0 1.7
 Vhi vdd_hi 0 1.95
-* the cold state: HYST held low
-Xnom vdd 0 trip afe_leg
-Xlo vdd_lo 0 trip_lo afe_leg
-Xhi vdd_hi 0 trip_hi afe_leg
+* the cold state: HYST and WHYST held low
+Xnom vdd 0 trip 0 wtrip afe_leg
+Xlo vdd_lo 0 trip_lo 0 wtrip_lo afe_leg
+Xhi vdd_hi 0 trip_hi 0 wtrip_hi afe_leg
 
 .control
 set wr_singlescale

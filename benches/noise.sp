@@ -15,12 +15,16 @@ Rbg vbg_s vbg 20k
 * HYST low through 1 kohm: the cold state, switch open
 Vh hyst_s 0 0
 Rh hyst_s hyst 1k
-* saith_afe (spice/saith_afe.spice) and TRIP's kit-gate load (benches/afe.cir);
+* WHYST low through 1 kohm
+Vwh whyst_s 0 0
+Rwh whyst_s whyst 1k
+* saith_afe (spice/saith_afe.spice) and the kit-gate loads of TRIP and WTRIP (benches/afe.cir);
 * written out so that the servo and the test current reach V_D
-xbias vdd 0 en i_d i_bn i_bp saith_bias
+xbias vdd 0 en i_d i_bn i_bp i_w i_bp2 whyst saith_bias
 xbuf vdd 0 en i_bn vbg va va saith_buf
-xcore vdd 0 en i_d i_bp va hyst trip saith_core
+xcore vdd 0 en i_d i_bp va hyst trip i_w i_bp2 wtrip saith_core
 Xload trip 0 0 vdd vdd trip_b sky130_fd_sc_hd__inv_1
+Xwload wtrip 0 0 vdd vdd wtrip_b sky130_fd_sc_hd__inv_1
 
 * Test current into V_D: 0 DC; the input of .ac and .noise (AC 1 A).
 Iac 0 i_d DC 0 AC 1

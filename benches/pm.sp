@@ -13,9 +13,11 @@ Rbg vbg_s vbg 20k
 * HYST forced: 0 cold (switch open), 1 hot (switch closed)
 Vh hyst_s 0 {hyst*vdd}
 Rh hyst_s hyst 1k
-xbias vdd 0 en i_d i_bn i_bp saith_bias
+* WHYST low through 1 kohm
+Rwh whyst 0 1k
+xbias vdd 0 en i_d i_bn i_bp i_w i_bp2 whyst saith_bias
 xbuf vdd 0 en i_bn vbg vfb va saith_buf
-xcore vdd 0 en i_d i_bp va hyst trip saith_core
+xcore vdd 0 en i_d i_bp va hyst trip i_w i_bp2 wtrip saith_core
 * loop broken: VFB = VA + Vinj (voltage injection); Iinj into VA (current injection)
 Vinj vfb va DC 0 AC {vac}
 Iinj 0 va DC 0 AC {iac}

@@ -10,20 +10,22 @@ Rena en_as en_a 1k
 Vbga vbg_as 0 1.2
 Rbga vbg_as vbg_a 20k
 Rha hyst_a 0 1k
-xbias_a vdd_a 0 en_a i_d_a i_bn_a i_bp_a saith_bias
+Rwa whyst_a 0 1k
+xbias_a vdd_a 0 en_a i_d_a i_bn_a i_bp_a i_w_a i_bp2_a whyst_a saith_bias
 Vam_a i_d_a i_d_ca 0
 xbuf_a vdd_a 0 en_a i_bn_a vbg_a va_a va_a saith_buf
-xcore_a vdd_a 0 en_a i_d_ca i_bp_a va_a hyst_a trip_a saith_core
+xcore_a vdd_a 0 en_a i_d_ca i_bp_a va_a hyst_a trip_a i_w_a i_bp2_a wtrip_a saith_core
 * (b) slow supply ramp from 0 V, EN following the supply through 1 kohm
 Vddb vdd_b 0 PWL(0 0 {tramp} {vdd})
 Renb vdd_b en_b 1k
 Vbgb vbg_bs 0 1.2
 Rbgb vbg_bs vbg_b 20k
 Rhb hyst_b 0 1k
-xbias_b vdd_b 0 en_b i_d_b i_bn_b i_bp_b saith_bias
+Rwb whyst_b 0 1k
+xbias_b vdd_b 0 en_b i_d_b i_bn_b i_bp_b i_w_b i_bp2_b whyst_b saith_bias
 Vam_b i_d_b i_d_cb 0
 xbuf_b vdd_b 0 en_b i_bn_b vbg_b va_b va_b saith_buf
-xcore_b vdd_b 0 en_b i_d_cb i_bp_b va_b hyst_b trip_b saith_core
+xcore_b vdd_b 0 en_b i_d_cb i_bp_b va_b hyst_b trip_b i_w_b i_bp2_b wtrip_b saith_core
 .control
 set num_threads=1
 * Gear integration: trapezoidal rule rings on the emitter node's capacitive current.

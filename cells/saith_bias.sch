@@ -47,6 +47,20 @@ centres the rising trip at
 tt (115 C)} 1615 -360 0 0 0.2 0.2 {}
 T {MBP 10/2: copy of M1
 (same Vgs): I_BP sunk, 1 uA} 1815 -65 0 0 0.2 0.2 {}
+T {MHP 0.84/0.15, MHN 0.42/0.15:
+WHYST inverter, as MIP/MIN} 1990 -660 0 0 0.2 0.2 {}
+T {MWH 1/4: the fourth I_W unit, steered
+to VSS while WHYST is high (N_W 9/4 to 3):
+WARN falls about 4.5 C under its rise} 2190 -600 0 0 0.2 0.2 {}
+T {MSWV, MSWI 0.42/0.5: steer MWH to
+VSS or to I_W; MWH conducts in both
+states, so the step is clean} 2250 -110 0 0 0.2 0.2 {}
+T {MW[2:0] 3 x 1/4: units as MD, in its
+array; with MWH, I_W = 4/8 of the
+reference: V_W about 13 C under V_D} 2590 -540 0 0 0.2 0.2 {}
+T {MBP2 10/2: copy of MBP:
+I_BP2 sunk, 1 uA, for the
+WARN comparator} 2800 290 0 0 0.2 0.2 {}
 N -1300 -460 1870 -460 {}
 N -1300 380 1870 380 {}
 N -1140 -230 -1140 -460 {}
@@ -155,6 +169,43 @@ N 1520 -270 1520 -200 {}
 N 1520 -200 1950 -200 {}
 N 1720 -70 1720 -120 {}
 N 1720 -120 1950 -120 {}
+N 1870 -460 3000 -460 {}
+N 1870 380 3000 380 {}
+N 2060 -330 2060 -460 {}
+N 2060 -300 2080 -300 {}
+N 2080 -300 2080 -460 {}
+N 2060 -270 2060 -100 {}
+N 2060 -100 2060 70 {}
+N 2060 -100 2100 -100 {}
+N 2060 130 2060 380 {}
+N 2060 100 2080 100 {}
+N 2080 100 2080 380 {}
+N 2020 -300 2000 -300 {}
+N 2000 -300 2000 100 {}
+N 2000 100 2020 100 {}
+N 2000 100 2000 200 {}
+N 2260 -330 2260 -460 {}
+N 2260 -300 2280 -300 {}
+N 2280 -300 2280 -460 {}
+N 2260 -270 2260 -250 {}
+N 2260 -250 2260 -230 {}
+N 2260 -250 2460 -250 {}
+N 2460 -250 2460 -230 {}
+N 2260 -170 2260 380 {}
+N 2260 -200 2290 -200 {}
+N 2460 -200 2490 -200 {}
+N 2460 -170 2460 -150 {}
+N 2460 -150 2660 -150 {}
+N 2660 -150 3000 -150 {}
+N 2660 -330 2660 -460 {}
+N 2660 -300 2680 -300 {}
+N 2680 -300 2680 -460 {}
+N 2660 -270 2660 -150 {}
+N 2860 210 2860 180 {}
+N 2860 180 3000 180 {}
+N 2860 270 2860 380 {}
+N 2860 240 2880 240 {}
+N 2880 240 2880 380 {}
 C {devices/iopin.sym} -1300 -460 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1300 380 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1300 -130 0 0 {name=p3 lab=EN}
@@ -194,3 +245,21 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 -40 0 0 {name=MBP L=2 W=10 nf=1 mult=1 model
 C {devices/lab_pin.sym} 1140 -300 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l11 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1680 -40 0 0 {name=l12 sig_type=std_logic lab=VBN}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -300 0 0 {name=MHP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 100 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -100 0 1 {name=l13 sig_type=std_logic lab=WHYSTB}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -300 0 0 {name=MWH L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -300 0 0 {name=l14 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -200 0 0 {name=MSWV L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -200 0 0 {name=l15 sig_type=std_logic lab=WHYSTB}
+C {devices/lab_pin.sym} 2290 -200 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 -200 0 0 {name=MSWI L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l17 sig_type=std_logic lab=WHYST}
+C {devices/lab_pin.sym} 2490 -200 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 -300 0 0 {name=MW[2:0] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -300 0 0 {name=l19 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 240 0 0 {name=MBP2 L=2 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 240 0 0 {name=l20 sig_type=std_logic lab=VBN}
+C {devices/iopin.sym} 3000 -150 0 0 {name=p7 lab=I_W}
+C {devices/iopin.sym} 3000 180 0 0 {name=p8 lab=I_BP2}
+C {devices/ipin.sym} 2000 200 0 0 {name=p9 lab=WHYST}
