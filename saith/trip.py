@@ -12,8 +12,19 @@ file and the fault: a missing or empty file, a missing or non-numeric column, a 
 a temperature that does not rise, no crossing, more than one, or a crossing of the wrong
 sense. A refused sweep makes the bench fail; it never prints a figure.
 
+The trip bench's records (SAITH architecture, sections 6 and 11):
+
+    figure       coarse sweep            fine sweep            column    state
+    rise_c       cold_coarse.txt         cold_fine.txt         v(trip)   HYST 0, WHYST 0
+    fall_c       hot_coarse.txt          hot_fine.txt          v(trip)   HYST 1, WHYST 1
+    warn_rise_c  cold_coarse.txt         warn_rise_fine.txt    v(wtrip)  HYST 0, WHYST 0
+    warn_fall_c  warn_fall_coarse.txt    warn_fall_fine.txt    v(wtrip)  HYST 0, WHYST 1
+
+hyst_c = rise_c - fall_c, warn_hyst_c = warn_rise_c - warn_fall_c and warn_sep_c = rise_c -
+warn_rise_c. WTRIP rises with temperature in both WHYST states, as TRIP does.
+
 Run as a bench's post script, from the project's root:
-    python3 -m saith.trip trip [FOLDER]    prints rise_c, fall_c, hyst_c
+    python3 -m saith.trip trip [FOLDER]    prints rise_c, fall_c, hyst_c and the warn_* figures
     python3 -m saith.trip line [FOLDER]    prints rise_c, rise_lo_c, rise_hi_c, shift_c
 FOLDER defaults to $SIGNOFF_DIR, the run's folder, where the deck wrote its sweeps.
 """
@@ -28,6 +39,7 @@ from . import wrdata
 
 SCALE = "temp-sweep"
 TRIP = "v(trip)"
+WTRIP = "v(wtrip)"
 
 
 class SweepError(ValueError):
@@ -72,6 +84,8 @@ def trip(coarse, fine, column=TRIP, supply="v(vdd)", rising=True):
         found.append((crossing(temps, values, float(np.median(supply_volts)) / 2, rising, str(path)), temps))
     (rough, coarse_temps), (exact, fine_temps) = found
     step = float(np.max(np.diff(coarse_temps)))
+    if float(np.max(np.diff(fine_temps))) > step / 4:
+        raise SweepError(f"{fine}: the fine sweep's step ({float(np.max(np.diff(fine_temps))):g} C) is not finer than a quarter of the coarse one ({step:g} C)")
     if not fine_temps[0] <= rough <= fine_temps[-1]:
         raise SweepError(f"{fine}: the fine sweep ({fine_temps[0]:g} to {fine_temps[-1]:g} C) misses the coarse crossing at {rough:.3f} C")
     if abs(exact - rough) > step:
@@ -83,12 +97,16 @@ def records(kind, folder):
     """{figure: value} of one bench's run folder."""
     folder = Path(folder)
 
-    def one(name, column=TRIP, supply="v(vdd)"):
-        return trip(folder / f"{name}_coarse.txt", folder / f"{name}_fine.txt", column, supply)
+    def one(name, column=TRIP, supply="v(vdd)", fine=None):
+        return trip(folder / f"{name}_coarse.txt", folder / f"{fine or name}_fine.txt", column, supply)
 
     if kind == "trip":
         rise, fall = one("cold"), one("hot")
-        return {"rise_c": rise, "fall_c": fall, "hyst_c": rise - fall}
+        warn_rise = one("cold", WTRIP, fine="warn_rise")
+        warn_fall = one("warn_fall", WTRIP)
+        return {"rise_c": rise, "fall_c": fall, "hyst_c": rise - fall,
+                "warn_rise_c": warn_rise, "warn_fall_c": warn_fall,
+                "warn_hyst_c": warn_rise - warn_fall, "warn_sep_c": rise - warn_rise}
     if kind == "line":
         low, high = one("line", "v(trip_lo)", "v(vdd_lo)"), one("line", "v(trip_hi)", "v(vdd_hi)")
         return {"rise_c": one("line"), "rise_lo_c": low, "rise_hi_c": high, "shift_c": abs(high - low)}

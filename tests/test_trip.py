@@ -2,7 +2,8 @@
 
 A synthetic diode-versus-divider crossing has a known answer: V_D falls 2 mV/C through a
 tap held at a fixed fraction of 1.2 V, and a comparator of finite gain turns the difference
-into TRIP. The garbled sweeps in tests/cases/sweeps each carry one fault that must be refused.
+into TRIP. WTRIP is the same crossing at the WARN temperatures. The garbled sweeps in
+tests/cases/sweeps each carry one fault that must be refused.
 """
 
 import subprocess
@@ -44,22 +45,103 @@ def sweep_pair(folder, name, at_c, flip=False):
         write(folder / f"{name}_{label}.txt", temps, values[::-1] if flip else values)
 
 
+def fine_temps(at_c):
+    return np.arange(round(at_c) - 1.2, round(at_c) + 1.2 + 1e-9, 0.02)
+
+
+def trip_records(folder, rise=115.0, fall=75.0, warn_rise=101.0, warn_fall=96.5):
+    """Every sweep of the trip deck: TRIP and WTRIP share the cold coarse sweep, and WARN's fall
+    has a coarse window of its own round its rise (2 C steps, as the deck runs them)."""
+    coarse = np.arange(-40, 140.5, 2.0)
+    rows = ["temp-sweep v(trip) v(vdd) v(wtrip)"]
+    rows += [f"{t:.8e} {a:.8e} {VDD:.8e} {b:.8e}" for t, a, b in
+             zip(coarse, comparator(diode(coarse, rise)), comparator(diode(coarse, warn_rise)))]
+    (folder / "cold_coarse.txt").write_text("\n".join(rows) + "\n")
+    temps = fine_temps(rise)
+    write(folder / "cold_fine.txt", temps, comparator(diode(temps, rise)))
+    temps = fine_temps(warn_rise)
+    write(folder / "warn_rise_fine.txt", temps, comparator(diode(temps, warn_rise)), names=WARN_NAMES)
+    temps = np.arange(round(warn_rise) - 16, round(warn_rise) + 8.5, 2.0)
+    write(folder / "warn_fall_coarse.txt", temps, comparator(diode(temps, warn_fall)), names=WARN_NAMES)
+    temps = fine_temps(warn_fall)
+    write(folder / "warn_fall_fine.txt", temps, comparator(diode(temps, warn_fall)), names=WARN_NAMES)
+    sweep_pair(folder, "hot", fall)
+
+
+WARN_NAMES = ("temp-sweep", "v(wtrip)", "v(vdd)")
+
+
 def test_known_crossing(tmp_path):
-    sweep_pair(tmp_path, "cold", 115.0)
-    sweep_pair(tmp_path, "hot", 75.0)
+    trip_records(tmp_path)
     found = trip.records("trip", tmp_path)
     assert found["rise_c"] == pytest.approx(115.0, abs=0.02)
     assert found["fall_c"] == pytest.approx(75.0, abs=0.02)
     assert found["hyst_c"] == pytest.approx(40.0, abs=0.04)
 
 
+def test_known_warn_crossings(tmp_path):
+    """WARN at 101.13 C rising and 96.51 C falling, as the schematic gave at tt: hysteresis 4.62 C,
+    13.66 C under a rising trip of 114.79 C."""
+    trip_records(tmp_path, rise=114.79, warn_rise=101.13, warn_fall=96.51)
+    found = trip.records("trip", tmp_path)
+    assert found["warn_rise_c"] == pytest.approx(101.13, abs=0.02)
+    assert found["warn_fall_c"] == pytest.approx(96.51, abs=0.02)
+    assert found["warn_hyst_c"] == pytest.approx(4.62, abs=0.04)
+    assert found["warn_sep_c"] == pytest.approx(13.66, abs=0.04)
+
+
 def test_unround_crossing(tmp_path):
     """A crossing between grid points is interpolated, not snapped to the grid."""
-    sweep_pair(tmp_path, "cold", 113.337)
-    sweep_pair(tmp_path, "hot", 76.871)
+    trip_records(tmp_path, rise=113.337, fall=76.871, warn_rise=99.613, warn_fall=95.249)
     found = trip.records("trip", tmp_path)
     assert found["rise_c"] == pytest.approx(113.337, abs=0.02)
     assert found["fall_c"] == pytest.approx(76.871, abs=0.02)
+    assert found["warn_rise_c"] == pytest.approx(99.613, abs=0.02)
+    assert found["warn_fall_c"] == pytest.approx(95.249, abs=0.02)
+
+
+def test_warn_read_from_wtrip(tmp_path):
+    """WARN's rise comes from the cold coarse sweep's WTRIP column, not from its TRIP column, and
+    a warn fall above its rise (a switch of the wrong sense) gives a negative hysteresis."""
+    trip_records(tmp_path, rise=115.0, warn_rise=100.0, warn_fall=104.5)
+    found = trip.records("trip", tmp_path)
+    assert found["warn_rise_c"] == pytest.approx(100.0, abs=0.02)
+    assert found["warn_sep_c"] == pytest.approx(15.0, abs=0.04)
+    assert found["warn_hyst_c"] == pytest.approx(-4.5, abs=0.04)
+
+
+def test_warn_fine_sweep_of_the_main_trip_is_refused(tmp_path):
+    """A WARN fine sweep placed round the main trip misses WTRIP's coarse crossing."""
+    trip_records(tmp_path)
+    temps = fine_temps(115.0)
+    write(tmp_path / "warn_rise_fine.txt", temps, comparator(diode(temps, 101.0)), names=WARN_NAMES)
+    with pytest.raises(trip.SweepError, match="never crosses"):
+        trip.records("trip", tmp_path)
+
+
+def test_cold_sweep_without_wtrip_is_refused(tmp_path):
+    """A cold coarse sweep with no WTRIP column (the deck before the warning threshold)."""
+    trip_records(tmp_path)
+    (tmp_path / "cold_coarse.txt").write_bytes((CASES / "cold_no_wtrip.txt").read_bytes())
+    with pytest.raises(trip.SweepError, match=r"no column 'v\(wtrip\)'"):
+        trip.records("trip", tmp_path)
+
+
+def test_missing_warn_fall_is_refused(tmp_path):
+    """No cool-state WARN fall (its window's measure failed, so the deck wrote no sweep)."""
+    trip_records(tmp_path)
+    (tmp_path / "warn_fall_fine.txt").unlink()
+    with pytest.raises(trip.SweepError, match="no such sweep file"):
+        trip.records("trip", tmp_path)
+
+
+def test_coarse_sweep_as_fine_is_refused(tmp_path):
+    """A sweep at the coarse step where a fine one belongs (a fine sweep that never ran leaves
+    ngspice's wrdata writing the last plot again)."""
+    trip_records(tmp_path)
+    (tmp_path / "warn_rise_fine.txt").write_bytes((CASES / "coarse_as_fine.txt").read_bytes())
+    with pytest.raises(trip.SweepError, match="not finer"):
+        trip.records("trip", tmp_path)
 
 
 def test_level_is_half_the_supply(tmp_path):
@@ -80,8 +162,7 @@ def test_twice_the_slope_is_not_the_same_answer(tmp_path):
 
 def test_swapped_records_are_told_apart(tmp_path):
     """Swapping the cold and hot files swaps the answers: rise and fall are read from their own records."""
-    sweep_pair(tmp_path, "cold", 75.0)
-    sweep_pair(tmp_path, "hot", 115.0)
+    trip_records(tmp_path, rise=75.0, fall=115.0)
     found = trip.records("trip", tmp_path)
     assert found["rise_c"] == pytest.approx(75.0, abs=0.02)
     assert found["hyst_c"] == pytest.approx(-40.0, abs=0.04)
@@ -89,8 +170,17 @@ def test_swapped_records_are_told_apart(tmp_path):
 
 def test_swapped_sense_is_refused(tmp_path):
     """TRIP that falls as the die warms (a swapped comparator input) is a crossing of the wrong sense."""
-    sweep_pair(tmp_path, "cold", 115.0, flip=True)
-    sweep_pair(tmp_path, "hot", 75.0)
+    trip_records(tmp_path)
+    sweep_pair(tmp_path, "hot", 75.0, flip=True)
+    with pytest.raises(trip.SweepError, match="wrong way"):
+        trip.records("trip", tmp_path)
+
+
+def test_swapped_warn_sense_is_refused(tmp_path):
+    """WTRIP that falls as the die warms, in WARN's fall record."""
+    trip_records(tmp_path)
+    temps = fine_temps(96.5)
+    write(tmp_path / "warn_fall_fine.txt", temps, comparator(diode(temps, 96.5))[::-1], names=WARN_NAMES)
     with pytest.raises(trip.SweepError, match="wrong way"):
         trip.records("trip", tmp_path)
 
@@ -142,8 +232,7 @@ def test_garbled_sweep_is_refused(name, message):
 @pytest.mark.parametrize("name", ["empty.txt", "no_crossing.txt", "wrong_sense.txt", "non_numeric.txt"])
 def test_garbled_sweep_fails_the_bench(tmp_path, name):
     """As the bench's post script, a refused sweep exits non-zero and prints no figure."""
-    sweep_pair(tmp_path, "hot", 75.0)
-    sweep_pair(tmp_path, "cold", 115.0)
+    trip_records(tmp_path)
     (tmp_path / "cold_fine.txt").write_bytes((CASES / name).read_bytes())
     done = subprocess.run([sys.executable, "-m", "saith.trip", "trip", str(tmp_path)], cwd=ROOT,
                           capture_output=True, text=True)
@@ -153,9 +242,9 @@ def test_garbled_sweep_fails_the_bench(tmp_path, name):
 
 
 def test_good_sweep_prints_figures(tmp_path):
-    sweep_pair(tmp_path, "cold", 115.0)
-    sweep_pair(tmp_path, "hot", 75.0)
+    trip_records(tmp_path)
     done = subprocess.run([sys.executable, "-m", "saith.trip", "trip", str(tmp_path)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0
     assert "rise_c = 115.00" in done.stdout and "fall_c = 75.00" in done.stdout
+    assert "warn_rise_c = 101.00" in done.stdout and "warn_fall_c = 96.50" in done.stdout
