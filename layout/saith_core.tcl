@@ -1,9 +1,10 @@
-# saith_core: the drawn core of SAITH (SAITH architecture, sections 3 and 4): the divider with its
-# hysteresis switch, the pnp sensor and the comparator, from the sky130A kit's own devices.
+# saith_core: the drawn core of SAITH (SAITH architecture, sections 3, 4 and 11): the divider with
+# its hysteresis switch, the pnp sensors of V_D and V_W and their comparators, from the sky130A
+# kit's own devices.
 # Run by make in build/layout/core:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/saith_core.tcl
 # Writes saith_core.gds (and the .mag cells) and prints each divider group's centroid offset.
-# Ports, in the order of spice/saith_core.spice: VDD VSS EN I_D I_BP VA HYST TRIP.
+# Ports, in the order of spice/saith_core.spice: VDD VSS EN I_D I_BP VA HYST TRIP I_W I_BP2 WTRIP.
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -440,46 +441,78 @@ proc draw_saith_comp {} {
     select top cell
 }
 
-# ---- saith_core: the divider on the left, the sensor and the comparator on the right
+# ---- saith_core: the divider on the left, the two pnps beside it, the comparators on the right,
+# the WARN comparator (the same cell) over the main one
 # Nets between the blocks (um): TAP leaves the divider at y 2 and climbs a metal3 riser beside it
-# to the comparator's TAP input at y 32.9; V_D climbs from the pnp's emitter on metal2 to the
-# comparator's VD input at y 32.1, below TAP, so the two inputs never cross each other; HYST
-# crosses the TAP riser once, at right angles, on metal2 against metal3, then leaves at the bottom.
+# to both comparators' TAP inputs (y 32.9 and 68.9); V_D goes from the lower pnp's emitter on
+# metal2 round the upper pnp to the main comparator's VD input at y 32.1, below TAP; V_W climbs
+# from the upper pnp's emitter on metal3 to the WARN comparator's VD input at y 68.1, below its
+# TAP. V_D and V_W also climb on metal3 to their ports at the top of the WARN comparator, where
+# the reference's mirror feeds them; each crosses the two TAP branches at right angles, and
+# they never cross each other. HYST crosses the TAP riser once, at right angles, on metal2
+# against metal3, then leaves at the bottom.
 
 proc draw_saith_core {} {
     draw_saith_div                  ;# (0, 0) to (65.5, 106.26)
     draw_saith_comp                 ;# (0, 0) to (56.0, 34.6)
     load saith_core
-    set xc 77.0                     ;# comparator's left edge
-    set xq 68.0; set yq 17.0        ;# pnp's lower-left corner (a 6.7 um square)
+    set xc 77.0                     ;# comparators' left edge
+    set yw 36.0                     ;# WARN comparator's bottom: a 1.4 um channel for I_BP
+    set xq 68.0; set yq 17.0        ;# lower pnp's lower-left corner (a 6.7 um square), V_D
+    set yq2 25.2                    ;# upper pnp, V_W: the same cell, 1.5 um above
+    set yt [expr {$yw + 34.6}]      ;# top of the WARN comparator: the ports fed from above
     place saith_div xdiv 0 0
     place saith_comp xcomp $xc 0
+    place saith_comp xwcomp $xc $yw
 
-    # Sensor: the kit's pnp_05v5 W3p40L3p40 cell; base (n-well ring) and collector (substrate
-    # ring) strapped on their left sides to a metal1 bar down to the VSS rail.
-    at $xq $yq $xq $yq
-    magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 xq1
-    for {set y 1.0} {$y < 5.6} {set y [expr {$y + 0.5}]} {
-        rect mcon [expr {$xq + 0.29}] [expr {$yq + $y}] [expr {$xq + 0.46}] [expr {$yq + $y + 0.17}]
-        rect mcon [expr {$xq + 1.04}] [expr {$yq + $y}] [expr {$xq + 1.21}] [expr {$yq + $y + 0.17}]
+    # Sensors: the kit's pnp_05v5 W3p40L3p40 cell twice, one over the other; base (n-well ring)
+    # and collector (substrate ring) strapped on their left sides to a metal1 bar down to the
+    # VSS rail.
+    foreach name {xq1 xq2} y [list $yq $yq2] {
+        at $xq $y $xq $y
+        magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $name
+        for {set k 1.0} {$k < 5.6} {set k [expr {$k + 0.5}]} {
+            rect mcon [expr {$xq + 0.29}] [expr {$y + $k}] [expr {$xq + 0.46}] [expr {$y + $k + 0.17}]
+            rect mcon [expr {$xq + 1.04}] [expr {$y + $k}] [expr {$xq + 1.21}] [expr {$y + $k + 0.17}]
+        }
     }
-    rect metal1 [expr {$xq + 0.2}] 0 [expr {$xq + 1.3}] [expr {$yq + 5.75}]
+    rect metal1 [expr {$xq + 0.2}] 0 [expr {$xq + 1.3}] [expr {$yq2 + 5.75}]
 
     # VSS: the rail across the gap between the divider (1.2 um high) and the comparator (0.8 um)
     rect metal1 65.0 0 [expr {$xc + 0.5}] 0.8
 
-    # V_D: emitter (metal1, centre xq + 3.35) up on metal2 to the comparator's VD input
+    # V_D: the lower emitter (metal1, centre xq + 3.35) on metal2 right, past the upper pnp, up to
+    # the main comparator's VD input; and left to its metal3 riser up to the I_D port
     set xv [expr {$xq + 3.35}]
-    rect via1 [expr {$xv - 0.13}] [expr {$yq + 3.22}] [expr {$xv + 0.13}] [expr {$yq + 3.48}]
-    rect metal2 [expr {$xv - 0.2}] [expr {$yq + 3.15}] [expr {$xv + 0.2}] 32.3
-    rect metal2 [expr {$xv - 0.2}] 31.9 [expr {$xc + 0.6}] 32.3
+    set yv [expr {$yq + 3.35}]
+    set xj 75.9                     ;# V_D's column between the pnps and the comparators
+    set xD 69.6                     ;# V_D's riser
+    via1 $xv $yv
+    rect metal2 [expr {$xD - 0.2}] [expr {$yv - 0.2}] [expr {$xj + 0.2}] [expr {$yv + 0.2}]
+    rect metal2 [expr {$xj - 0.2}] [expr {$yv - 0.2}] [expr {$xj + 0.2}] 32.3
+    rect metal2 [expr {$xj - 0.2}] 31.9 [expr {$xc + 0.6}] 32.3
+    pad2 $xD $yv
+    vwire metal3 $xD [expr {$yv - 0.2}] $yt 0.4
 
-    # TAP: divider's lead (metal2, y 2) to a metal3 riser at x 66.5, then metal2 in at y 32.9
+    # V_W: the upper emitter up a metal3 riser to the I_W port, into the WARN comparator at y 68.1
+    set yv2 [expr {$yq2 + 3.35}]
+    pad1 $xv $yv2
+    pad2 $xv $yv2
+    vwire metal3 $xv [expr {$yv2 - 0.2}] $yt 0.4
+    set yVW [expr {$yw + 32.1}]
+    pad2 $xv $yVW
+    rect metal2 [expr {$xv - 0.2}] [expr {$yVW - 0.2}] [expr {$xc + 0.6}] [expr {$yVW + 0.2}]
+
+    # TAP: divider's lead (metal2, y 2) to a metal3 riser at x 66.5, then metal2 into both
+    # comparators (y 32.9 and 68.9)
     rect metal2 65.0 1.8 66.8 2.2
     rect via2 66.36 1.86 66.64 2.14
-    rect metal3 66.3 1.7 66.7 33.1
-    rect via2 66.36 32.76 66.64 33.04
-    rect metal2 66.2 32.7 [expr {$xc + 0.6}] 33.1
+    set yTW [expr {$yw + 32.9}]
+    rect metal3 66.3 1.7 66.7 [expr {$yTW + 0.2}]
+    foreach y [list 32.9 $yTW] {
+        rect via2 66.36 [expr {$y - 0.14}] 66.64 [expr {$y + 0.14}]
+        rect metal2 66.2 [expr {$y - 0.2}] [expr {$xc + 0.6}] [expr {$y + 0.2}]
+    }
 
     # HYST: divider's pin (metal1, right edge, y 12.37) over to x 75.5 on metal2, down to the bottom edge
     rect metal1 65.0 12.22 66.0 12.52
@@ -488,15 +521,40 @@ proc draw_saith_core {} {
     rect metal2 65.55 12.17 75.7 12.57
     rect metal2 75.3 0 75.7 12.57
 
-    # Ports on metal in the top cell, in the schematic's order: VDD VSS EN I_D I_BP VA HYST TRIP
+    # WARN comparator's supplies and EN, on metal3 over the comparators: VDD rail to VDD rail,
+    # VSS rail to VSS rail, EN pin to EN pin
+    foreach {x y1 y2} [list [expr {$xc + 5.0}] 34.2 [expr {$yt - 0.4}] [expr {$xc + 30.0}] 0.4 [expr {$yw + 0.4}]] {
+        vwire metal3 $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] 0.4
+        foreach y [list $y1 $y2] { pad1 $x $y; pad2 $x $y }
+    }
+    set xe [expr {$xc + 55.7}]
+    vwire metal3 $xe 23.8 [expr {$yw + 24.2}] 0.4
+    pad2 $xe 24.0
+    pad2 $xe [expr {$yw + 24.0}]
+
+    # I_BP: the main comparator's pin (top edge) through the channel, then up over the WARN
+    # comparator on metal3 to the top, beside I_BP2
+    set xb [expr {$xc + 36.1}]
+    set xB [expr {$xc + 38.6}]
+    set yb [expr {34.6 + 0.7}]
+    rect metal2 [expr {$xb - 0.2}] 34.0 [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+    rect metal2 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xB + 0.2}] [expr {$yb + 0.2}]
+    pad2 $xB $yb
+    vwire metal3 $xB [expr {$yb - 0.2}] $yt 0.4
+
+    # Ports on metal in the top cell, in the schematic's order:
+    # VDD VSS EN I_D I_BP VA HYST TRIP I_W I_BP2 WTRIP
     pin VDD metal1 $xc 33.8 [expr {$xc + 56.0}] 34.6
     pin VSS metal1 0 0 [expr {$xc + 56.0}] 0.8
     pin EN metal2 [expr {$xc + 55.4}] 23.8 [expr {$xc + 56.0}] 24.2
-    pin I_D metal2 [expr {$xv - 0.2}] 31.9 [expr {$xv + 0.2}] 32.3
-    pin I_BP metal2 [expr {$xc + 35.9}] 34.0 [expr {$xc + 36.3}] 34.6
+    pin I_D metal3 [expr {$xD - 0.2}] [expr {$yt - 0.4}] [expr {$xD + 0.2}] $yt
+    pin I_BP metal3 [expr {$xB - 0.2}] [expr {$yt - 0.4}] [expr {$xB + 0.2}] $yt
     pin VA metal2 0 1.8 0.4 2.2
     pin HYST metal2 75.3 0 75.7 0.4
     pin TRIP metal2 [expr {$xc + 55.4}] 22.8 [expr {$xc + 56.0}] 23.2
+    pin I_W metal3 [expr {$xv - 0.2}] [expr {$yt - 0.4}] [expr {$xv + 0.2}] $yt
+    pin I_BP2 metal2 [expr {$xb - 0.2}] [expr {$yt - 0.6}] [expr {$xb + 0.2}] $yt
+    pin WTRIP metal2 [expr {$xc + 55.4}] [expr {$yw + 22.8}] [expr {$xc + 56.0}] [expr {$yw + 23.2}]
     select top cell
 }
 

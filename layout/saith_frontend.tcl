@@ -9,50 +9,55 @@ source [file join [file dirname [info script]] draw.tcl]
 # saith_bias layout: the beta-multiplier current reference of SAITH with its start-up
 # (cells/saith_bias.sch; SAITH architecture, sections 4 and 5). Magic Tcl, sky130A.
 # proc draw_saith_bias draws cell saith_bias with its lower-left corner at (0,0); helpers bias_*.
-# Ports, in the schematic's order: VDD VSS EN I_D I_BN I_BP.
-# Floorplan (um, 78 x 44): the four L=37 resistors stand on the left (they set the height),
-# then four metal3 risers (VBP VBN I_D I_BN) joining every row; the PMOS mirror array (3 rows)
-# on top, the 10/2 NMOS row (ratio pair and MBP) below it, the start-up and enable devices
-# at the lower right. VSS metal1 rail along the bottom, VDD metal1 rail along the top; signal
-# ports on the right edge. Rows: metal2 tracks, metal1 stubs; risers and drops: metal3.
+# Ports, in the schematic's order: VDD VSS EN I_D I_BN I_BP I_W I_BP2 WHYST.
+# Floorplan (um, 90 x 44): the four L=37 resistors stand on the left (they set the height),
+# then five metal3 risers (VBP VBN I_D I_BN I_W) joining every row; the PMOS mirror array (3 rows)
+# on top, the 10/2 NMOS row (ratio pair, MBP and MBP2) below it, the start-up and enable devices
+# at the lower right, and right of them the WHYST inverter and the I_W steering switches. VSS
+# metal1 rail along the bottom, VDD metal1 rail along the top; signal ports on the right edge.
+# Rows: metal2 tracks, metal1 stubs; risers and drops: metal3.
 
 # PMOS mirror units (pfet 1/4), top row first. R = M3 (diode, VBP), M = M4 (VBN), D = MD (I_D),
-# N = MBN (I_BN), X = MXP (start-up sense), E = dummy (all terminals VDD). The outer rows are
-# each other's reverse and the middle row is a palindrome but for the D/X pair at its centre,
-# so every group's centroid is the array's centre (MD off by 1/9 of half a pitch).
+# N = MBN (I_BN), X = MXP (start-up sense), W = MW (I_W), H = MWH (the steered I_W unit, drain
+# WSW), E = dummy (all terminals VDD). The outer rows are each other's reverse (H standing for
+# W) and the middle row is a palindrome but for the D/X pair at its centre, so every group's
+# centroid is the array's centre (MD off by 1/9 of half a pitch; I_W's four units exactly).
 set ::bias_ptable {
-    EDRMDNRMDRME
-    ERDMNDXNMDRE
-    EMRDMRNDMRDE
+    EDRWMDNRMDHRME
+    ERDEMNDXNMEDRE
+    EMRWDMRNDMWRDE
 }
-# NMOS 10/2 row, left to right: M2 x 8 around M1 (2 = M2, 1 = M1), MBP (P) beyond the
-# ratio pair's right dummy, E = dummy (all terminals VSS).
-set ::bias_ntable {E 2 2 2 2 1 2 2 2 2 E P E}
+# NMOS 10/2 row, left to right: M2 x 8 around M1 (2 = M2, 1 = M1), MBP (P) and MBP2 (Q)
+# beyond the ratio pair's right dummy, E = dummy (all terminals VSS). MBP2 stands where MBP's
+# right dummy was: the start-up stack leaves no room for another column.
+set ::bias_ntable {E 2 2 2 2 1 2 2 2 2 E P Q}
 # Resistor row, left to right: a dummy at both ends.
 set ::bias_rtable {E R4 R3 R2 R1 E}
 
-set ::bias_W 78.0              ;# cell width
+set ::bias_W 90.0              ;# cell width
 set ::bias_H 44.0              ;# cell height (the resistors' 41.2 um and the two rails)
 # PMOS array: pitch 5.0 x 7.0 (unit diffusion 4.58 x 1; metal1 stubs 0.7 apart between units)
 set ::bias_px 5.0
 set ::bias_py 7.0
 set ::bias_xp0 17.5            ;# centre of array column 0
 set ::bias_yp2 41.7            ;# diffusion centre of the top row
-# a row's drain tracks (metal2) below its units, 0.75 apart: offset from the diffusion centre
-array set ::bias_ptk {VBP -1.1 VBN -1.85 I_D -2.6 I_BN -3.35 X -4.1}
-array set ::bias_pnet {R VBP M VBN D I_D N I_BN X X}
+# a row's drain tracks (metal2) below its units, 0.6 apart: offset from the diffusion centre;
+# X (middle row) and WSW (top row) share the lowest
+array set ::bias_ptk {VBP -1.1 VBN -1.7 I_D -2.3 I_BN -2.9 I_W -3.5 X -4.1 WSW -4.1}
+array set ::bias_pnet {R VBP M VBN D I_D N I_BN X X W I_W H WSW}
 # NMOS row: pitch 3.3 (diffusion 2.58); tracks below the row, the gate track above
 set ::bias_xn0 17.0
 set ::bias_yn 9.55
-array set ::bias_ntk {NR 1.6 VBP 2.35 VBN 3.1 I_BP 3.85}
+array set ::bias_ntk {NR 1.6 VBP 2.35 VBN 3.1 I_BP 3.85 I_BP2 4.6}
 set ::bias_ygn 15.2
 # metal3 risers beside the arrays, one a net
-array set ::bias_rx {VBP 10.6 VBN 11.5 I_D 12.4 I_BN 13.3}
+array set ::bias_rx {VBP 10.6 VBN 11.5 I_D 12.4 I_BN 13.3 I_W 14.2}
 # resistors: centres 1.5 apart (0.69 bodies, 0.81 gaps), bottom heads at y 1.3
 set ::bias_xr0 1.2
 set ::bias_yr0 1.3
-# start-up lines (metal2), under the start-up PMOS and above the start-up NMOS
-array set ::bias_sl {VBP 11.2 VBN 11.95 X 12.7 ENB 13.45 EN 14.2}
+# start-up lines (metal2), under the start-up PMOS and above the start-up NMOS; right of them,
+# at the same heights, the lines of the WHYST inverter and the I_W steering switches
+array set ::bias_sl {VBP 11.2 VBN 11.95 X 12.7 ENB 13.45 EN 14.2 WSW 11.2 WHYST 11.95 WHYSTB 12.7 IW 13.45}
 
 # ---- small drawing helpers
 # metal1 stub (0.3 wide) from a terminal at x down or up to y, with a via1 there
@@ -144,11 +149,11 @@ proc bias_centroids {} {
     global bias_ptable bias_ntable bias_px bias_py
     set rows $bias_ptable
     set nc [string length [lindex $rows 0]]
-    foreach g {R M D N X} {
+    foreach g {R M D N X W H WH} {
         set n 0; set sx 0.0; set sy 0.0
         for {set r 0} {$r < 3} {incr r} {
             for {set c 0} {$c < $nc} {incr c} {
-                if {[string index [lindex $rows $r] $c] eq $g} {
+                if {[string first [string index [lindex $rows $r] $c] $g] >= 0} {
                     incr n; set sx [expr {$sx + $c}]; set sy [expr {$sy - $r}]
                 }
             }
@@ -222,9 +227,9 @@ proc draw_saith_bias {} {
         tap n [expr {$xl + 0.2}] [expr {$yv - 0.25}] [expr {$xe - 0.2}] [expr {$yv + 0.25}]
         hwire metal2 [expr {$bias_rx(VBP) - 0.2}] $xe $yg 0.4
         pad2 $bias_rx(VBP) $yg
-        foreach net {VBP VBN I_D I_BN} {
+        foreach net {VBP VBN I_D I_BN I_W} {
             set ty [expr {$y + $bias_ptk($net)}]
-            set x2 [expr {($r == 2 && ($net eq "I_D" || $net eq "I_BN")) ? $W : $xe}]
+            set x2 [expr {($r == 2 && $net in {I_D I_BN I_W}) ? $W : $xe}]
             hwire metal2 [expr {$bias_rx($net) - 0.2}] $x2 $ty 0.4
             pad2 $bias_rx($net) $ty
         }
@@ -239,6 +244,7 @@ proc draw_saith_bias {} {
             pad1 $x $yg
             bias_stub [cx $d] [expr {[lindex $d 1] + 0.1}] [expr {$y + $bias_ptk($bias_pnet($g))}]
             if {$g eq "X"} { set xX $x }
+            if {$g eq "H"} { set xH $x; set yH $y }
         }
     }
     # X track: in the middle row only, from MXP to the start-up drop
@@ -252,7 +258,7 @@ proc draw_saith_bias {} {
     set y0 [expr {$bias_yp2 - 2*$bias_py}]
     vwire metal3 $bias_rx(VBP) [expr {$bias_ntk(VBP) - 0.2}] [expr {$bias_yp2 + 1.25}] 0.4
     vwire metal3 $bias_rx(VBN) [expr {$bias_ntk(VBN) - 0.2}] [expr {$bias_yp2 + $bias_ptk(VBN) + 0.2}] 0.4
-    foreach net {I_D I_BN} {
+    foreach net {I_D I_BN I_W} {
         vwire metal3 $bias_rx($net) [expr {$y0 + $bias_ptk($net) - 0.2}] [expr {$bias_yp2 + $bias_ptk($net) + 0.2}] 0.4
     }
 
@@ -261,7 +267,7 @@ proc draw_saith_bias {} {
     set kn [bias_dev nfet_01v8 w 10 l 2 nf 1 guard 0 topc 1 botc 0]
     set nn [llength $bias_ntable]
     set xne [expr {$bias_xn0 + ($nn - 1) * 3.3}]
-    hwire metal2 [expr {$bias_rx(VBN) - 0.2}] [expr {$xne - 3.1}] $bias_ygn 0.4
+    hwire metal2 [expr {$bias_rx(VBN) - 0.2}] [expr {$xne + 0.2}] $bias_ygn 0.4
     pad2 $bias_rx(VBN) $bias_ygn
     hwire metal2 [expr {$xr(4) - 0.2}] [expr {$bias_xn0 + 9 * 3.3 - 0.9}] $bias_ntk(NR) 0.4
     hwire metal2 [expr {$bias_rx(VBP) - 0.2}] [expr {$bias_xn0 + 9 * 3.3 + 1.35}] $bias_ntk(VBP) 0.4
@@ -269,6 +275,7 @@ proc draw_saith_bias {} {
     hwire metal2 [expr {$bias_rx(VBN) - 0.2}] [expr {$bias_xn0 + 5 * 3.3 + 1.35}] $bias_ntk(VBN) 0.4
     pad2 $bias_rx(VBN) $bias_ntk(VBN)
     hwire metal2 [expr {$bias_xn0 + 11 * 3.3 + 0.95}] $W $bias_ntk(I_BP) 0.4
+    hwire metal2 [expr {$bias_xn0 + 12 * 3.3 + 0.95}] $W $bias_ntk(I_BP2) 0.4
     # substrate tap above the row, strapped to the VSS rail at its left end
     tap p [expr {$bias_xn0 - 2.0}] 15.85 [expr {$xne + 1.0}] 16.35
     rect metal1 [expr {$bias_xn0 - 2.0}] 0.4 [expr {$bias_xn0 - 1.6}] 16.35
@@ -283,6 +290,7 @@ proc draw_saith_bias {} {
             2 { bias_stub [cx $s] $ys $bias_ntk(NR); bias_stub [cx $d] $ys $bias_ntk(VBP) }
             1 { vwire metal1 [cx $s] 0.4 $ys 0.3; bias_stub [cx $d] $ys $bias_ntk(VBN) }
             P { vwire metal1 [cx $s] 0.4 $ys 0.3; bias_stub [cx $d] $ys $bias_ntk(I_BP) }
+            Q { vwire metal1 [cx $s] 0.4 $ys 0.3; bias_stub [cx $d] $ys $bias_ntk(I_BP2) }
         }
         vwire metal1 $x [lindex [dict get $m G] 1] $bias_ygn 0.4
         pad1 $x $bias_ygn
@@ -290,7 +298,7 @@ proc draw_saith_bias {} {
 
     # ---- start-up and enable (lower right): lines (metal2) between the NMOS below and the
     # PMOS above; VBP, VBN and X dropped on metal3 from the array's bottom and middle rows
-    foreach net {VBP VBN X ENB EN} x1 {58.3 59.2 60.1 65.2 61.8} x2 {66.7 77.6 72.6 76.6 78.0} {
+    foreach net {VBP VBN X ENB EN} x1 {58.3 59.2 60.1 65.2 61.8} x2 [list 66.7 77.6 72.6 76.6 $W] {
         hwire metal2 $x1 $x2 $bias_sl($net) 0.4
     }
     foreach net {VBP VBN X} xd {58.5 59.4 60.3} {
@@ -337,7 +345,48 @@ proc draw_saith_bias {} {
     }
     hwire metal1 [lindex [dict get $mp XME D] 0] [lindex [dict get $mp XMS S] 2] $yu 0.3
 
-    # ---- ports on metal, in the schematic's order (VDD VSS EN I_D I_BN I_BP)
+    # ---- WHYST inverter and I_W steering (right of the start-up): MHN below the lines, MHP,
+    # MSWV and MSWI above them in an n-well joined to the array's; MWH's drain (WSW) comes down
+    # from the top row on metal3, I_W goes up to the bottom row's I_W track on metal3
+    set xIW 87.2; set xWS 88.4
+    hwire metal2 79.4 $W $bias_sl(WHYST) 0.4
+    hwire metal2 80.4 85.6 $bias_sl(WHYSTB) 0.4
+    hwire metal2 81.2 [expr {$xWS + 0.2}] $bias_sl(WSW) 0.4
+    rect nwell 78.6 17.8 87.0 [expr {$yv0 + 0.3}]
+    set m [bias_small XMHN [bias_dev nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0] 79.6 5.2 WHYST WHYSTB]
+    vwire metal1 [cx [dict get $m S]] 0.4 [expr {[lindex [dict get $m S] 1] + 0.1}] 0.3
+    set m [bias_small XMHP [bias_dev pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1] 79.6 $yu WHYST WHYSTB]
+    set s [dict get $m S]
+    vwire metal1 [cx $s] [expr {[lindex $s 3] - 0.1}] [expr {$yv0 + 0.1}] 0.3
+    # the switches: source (left) jogs left clear of the gate pad, down to WSW; MSWV's drain to
+    # the VSS rail, MSWI's to I_W
+    set ksw [bias_dev pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1]
+    foreach {name x gnet dnet} {XMSWV 82.4 WHYSTB {} XMSWI 85.2 WHYST IW} {
+        set m [bias_small $name $ksw $x $yu $gnet $dnet]
+        set s [dict get $m S]
+        set xs [expr {[lindex $s 0] - 0.45}]
+        hwire metal1 [expr {$xs - 0.15}] [lindex $s 2] $yu 0.3
+        bias_stub $xs [expr {$yu + 0.15}] $bias_sl(WSW)
+        set xd [expr {[lindex [dict get $m D] 2] + 0.6}]
+        if {$dnet eq ""} {
+            hwire metal1 [lindex [dict get $m D] 0] [expr {$xd + 0.15}] $yu 0.3
+            vwire metal1 $xd 0.4 [expr {$yu + 0.15}] 0.3
+        } else {
+            hwire metal2 [expr {$xd - 0.2}] [expr {$xIW + 0.2}] $bias_sl(IW) 0.4
+        }
+    }
+    set yIW [expr {$y0 + $bias_ptk(I_W)}]
+    vwire metal3 $xIW [expr {$bias_sl(IW) - 0.2}] [expr {$yIW + 0.2}] 0.4
+    pad2 $xIW $bias_sl(IW)
+    pad2 $xIW $yIW
+    # WSW: MWH's drain along the top row's lowest track, past the array, down to the switches
+    set yWS [expr {$yH + $bias_ptk(WSW)}]
+    hwire metal2 [expr {$xH + 1.9}] [expr {$xWS + 0.2}] $yWS 0.4
+    vwire metal3 $xWS [expr {$bias_sl(WSW) - 0.2}] [expr {$yWS + 0.2}] 0.4
+    pad2 $xWS $bias_sl(WSW)
+    pad2 $xWS $yWS
+
+    # ---- ports on metal, in the schematic's order (VDD VSS EN I_D I_BN I_BP I_W I_BP2 WHYST)
     pin VDD metal1 0 [expr {$H - 0.8}] $W $H
     pin VSS metal1 0 0 $W 0.8
     pin EN metal2 [expr {$W - 0.6}] [expr {$bias_sl(EN) - 0.2}] $W [expr {$bias_sl(EN) + 0.2}]
@@ -346,11 +395,17 @@ proc draw_saith_bias {} {
         pin $net metal2 [expr {$W - 0.6}] [expr {$ty - 0.2}] $W [expr {$ty + 0.2}]
     }
     pin I_BP metal2 [expr {$W - 0.6}] [expr {$bias_ntk(I_BP) - 0.2}] $W [expr {$bias_ntk(I_BP) + 0.2}]
+    pin I_W metal2 [expr {$W - 0.6}] [expr {$yIW - 0.2}] $W [expr {$yIW + 0.2}]
+    foreach net {I_BP2 WHYST} y [list $bias_ntk(I_BP2) $bias_sl(WHYST)] {
+        pin $net metal2 [expr {$W - 0.6}] [expr {$y - 0.2}] $W [expr {$y + 0.2}]
+    }
     # inner nets labelled (no ports) for probes on the extracted netlist
     foreach net {VBP VBN} {
         at [expr {$bias_rx($net) - 0.2}] 20.0 [expr {$bias_rx($net) + 0.2}] 20.4
         label $net center metal3
     }
+    at [expr {$xWS - 0.2}] 20.0 [expr {$xWS + 0.2}] 20.4
+    label WSW center metal3
     bias_centroids
     select top cell
 }
