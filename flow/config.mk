@@ -29,8 +29,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # metal4 straps (13.57 um apart) fit.
 export DIE_AREA  = 0 0 36.8 65.28
 export CORE_AREA = 2.76 2.72 34.04 62.56
-# Pin sides and places (flow/io.tcl): en, trip and hyst on the left, facing the core; clk,
-# tforce, flag and ready on the right, the macro's edge.
+# Pin sides and places (flow/io.tcl): en, trip, wtrip, hyst and whyst on the left, facing the
+# core; clk, tforce, flag, warn and ready on the right, the macro's edge.
 export IO_CONSTRAINTS = $(SAITH_FLOW)/io.tcl
 export PLACE_DENSITY = 0.5
 

@@ -1,6 +1,6 @@
-# saith_seq timing constraints (SAITH architecture, sections 1-2, 5).
-# 1 MHz clock from the SoC; the neighbours are SoC registers on the same clock (EN, TFORCE
-# in; FLAG, READY out) and the front end's comparator (TRIP in) and divider switch (HYST out).
+# saith_seq timing constraints
+# The neighbours are SoC registers on the same 1 MHz clock (EN and TFORCE in, FLAG, WARN and
+# READY out) and the front end's comparators (TRIP and WTRIP in) and switches (HYST and WHYST out).
 current_design saith_seq
 
 set period 1000.0                          ;# ns, 1 MHz
@@ -14,17 +14,18 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 # The SoC side gets 20% of the period each way. EN is also allowed to change with no
 # relation to CLK (the synchroniser's job, architecture section 2); timing it as an SoC
 # register output checks the clock gate's enable and the flops' recovery and removal
-# whenever the SoC does drive it from CLK. TRIP is asynchronous (a comparator) and only
-# reaches FLAG and HYST through gates: the same budget bounds that path.
+# whenever the SoC does drive it from CLK. TRIP and WTRIP are asynchronous (comparators) and
+# reach the outputs through gates only: the same budget bounds those paths.
 set io_delay [expr {0.2 * $period}]
-set_input_delay  $io_delay -clock clk [get_ports {en trip tforce}]
-set_output_delay $io_delay -clock clk [get_ports {ready flag hyst}]
+set_input_delay  $io_delay -clock clk [get_ports {en trip tforce wtrip}]
+set_output_delay $io_delay -clock clk [get_ports {ready flag hyst warn whyst}]
 
 # Drivers and loads: a small kit buffer drives each input; each output drives a few gates
-# and a short wire (HYST: the divider switch's 8 um gate, about 20 fF).
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {en trip tforce}]
+# and a short wire (HYST: the divider switch's 8 um gate, about 20 fF; WHYST: the reference's
+# unit switch across the macro).
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {en trip tforce wtrip}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports clk]
-set_load 0.03 [get_ports {ready flag hyst}]  ;# pF
+set_load 0.03 [get_ports {ready flag hyst warn whyst}]  ;# pF
 set_max_transition 1.5 [current_design]      ;# ns
 
 # 5% derate on every cell and net delay, both ways (SAITH architecture, section 6: flow).

@@ -1,9 +1,11 @@
-# saith_seq's pin sides in the macro (SAITH architecture, section 10; layout/saith.tcl): the
-# sequencer sits at the macro's right edge, its left side facing the analog part. en, trip and
-# hyst face the core (trip level with the comparator's TRIP, 23 um above the core's bottom;
-# hyst low, on its way to the core's bottom edge); clk, tforce, flag and ready are the macro's
-# own pins on its right edge. Sourced by the flow at the floorplan (IO_CONSTRAINTS).
+# saith_seq's pin sides in the macro
+# The left side faces the core. trip sits level with the comparator's TRIP, 23 um above the
+# core's bottom, and wtrip above it towards the WARN comparator; hyst and whyst leave low, on
+# their way down to the core's bottom edge and round to the reference. The right side is the
+# macro's own pin edge.
 set_io_pin_constraint -pin_names {hyst}  -region left:3-5
-set_io_pin_constraint -pin_names {en}    -region left:9-11
+set_io_pin_constraint -pin_names {whyst} -region left:6-8
+set_io_pin_constraint -pin_names {en}    -region left:10-12
 set_io_pin_constraint -pin_names {trip}  -region left:22.5-23.5
-set_io_pin_constraint -pin_names {clk tforce flag ready} -region right:24-40
+set_io_pin_constraint -pin_names {wtrip} -region left:27-29
+set_io_pin_constraint -pin_names {clk tforce flag warn ready} -region right:22-42

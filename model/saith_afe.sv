@@ -1,90 +1,85 @@
-// saith_afe: real-number behavioural model of SAITH's analog front end (SAITH
-// architecture, section 7), for event-driven simulation of the macro and its sequencer.
-// Not synthesisable. The transistor-level circuit is spice/saith_afe.spice.
-//
-//   T_K  = T + 273.15                                     die temperature in kelvin
-//   V_T  = k T_K / q
-//   V_D  = V_G0 - (V_G0 - V_D0) T_K/T0 - (eta - 1) V_T ln(T_K/T0)   pnp_05v5 emitter, fed by the reference
-//   VA   = VBG + V_BUF_OS                                 unity-gain buffer
-//   TAP  = VA (K_C + (K_H - K_C) HYST)                    divider; HYST closes the switch (hot threshold)
-//   TRIP = V_D < TAP - V_OS                               comparator, 1 = hot
-//
-// The architecture's smooth state x is HYST here, a logic level from the sequencer; the
-// positive feedback (TRIP -> HYST -> TAP) closes through rtl/saith_seq.sv.
-//
-// EN low: every analog node is clamped and the comparator's output stage pulls out2 to VSS
-// (cells/saith_comp.sch, MC4), so TRIP is 0 at once. From EN rising, the front end settles
-// for T_SETTLE_US (reference start-up, buffer slew and settling, comparator decision; the
-// architecture's wake budget, section 5); TRIP is X until then, because the circuit's TRIP
-// is a level that nothing may use yet. The sequencer masks it until READY.
-//
-// X in, X out: an unknown EN gives an unknown TRIP; an unknown HYST gives an unknown TRIP
-// only where the two thresholds disagree.
+// Real-number model of the SAITH analog front end, for event-driven simulation with the sequencer
 `timescale 1ns / 1ps
 
 module saith_afe #(
-    // ---- The tt fit, typed in from the model bench's run at tt on the extracted blocks
-    // (signoff sim signoff/saith.toml model --corner tt --samples 0, 2026-12-25): vg0_v 1.1026,
-    // vd0_v 0.5549, eta 6.0776, kc 0.4298, kh 0.4933, vbo_mv 0.3605, vos_mv -0.7175; its model
-    // trips 114.75 C rising and 75.15 C falling, the transistors' 114.83 and 75.09 C. Settling:
-    // the wake budget's 7.5 us (architecture, section 5).
-    parameter real V_G0        = 1.1026,   // V, extrapolated bandgap of the diode law
-    parameter real V_D0        = 0.5549,   // V, V_D at T0
-    parameter real T0          = 368.15,   // K, reference temperature (95 C)
-    parameter real ETA         = 6.0776,   // temperature exponent, diode and its current together
-    parameter real K_C         = 0.4298,   // tap ratio, switch open (cool: rising trip)
-    parameter real K_H         = 0.4933,   // tap ratio, switch closed (hot: falling release)
-    parameter real V_BUF_OS    = 0.3605e-3, // V, buffer offset (VA - VBG)
-    parameter real V_OS        = -0.7175e-3, // V, comparator offset: trips at V_D = TAP - V_OS
-    parameter real T_SETTLE_US = 7.5       // us, EN rising to a valid TRIP
+    // Estimates (SAITH architecture, sections 4 and 11) until the tt fit is typed in
+    parameter real V_G0        = 1.1026,    // V
+    parameter real V_D0        = 0.5549,    // V, V_D at T0
+    parameter real T0          = 368.15,    // K
+    parameter real ETA         = 6.0776,
+    parameter real K_C         = 0.4298,    // tap ratio, switch open
+    parameter real K_H         = 0.4933,    // tap ratio, switch closed
+    parameter real V_BUF_OS    = 0.3605e-3, // V, VA - VBG
+    parameter real V_OS_RISE   = -0.7175e-3, // V, main comparator on the cold tap
+    parameter real V_OS_FALL   = -0.7175e-3, // V, main comparator on the hot tap
+    parameter real N_W_COOL    = 2.25,      // I_D/I_W, WHYST low
+    parameter real N_W_HELD    = 3.0,       // I_D/I_W, WHYST high
+    parameter real V_OS_WRISE  = -0.7175e-3, // V, WARN comparator, WHYST low
+    parameter real V_OS_WFALL  = -0.7175e-3, // V, WARN comparator, WHYST high
+    parameter real T_SETTLE_US = 7.5        // us, EN rising to valid TRIP and WTRIP
 ) (
-    input  logic en,     // 1 = on
-    input  real  vbg,    // V, bandgap reference (0 = missing: reads cool)
-    input  real  t_c,    // C, die temperature
-    input  logic hyst,   // 1 = divider switch closed (hot threshold)
-    output logic trip    // 1 = hot (V_D below the tap)
+    input  logic en,
+    input  real  vbg,
+    input  real  t_c,
+    input  logic hyst,
+    input  logic whyst,
+    output logic trip,
+    output logic wtrip
 );
-    localparam real K_OVER_Q = 8.617333262e-5;  // V/K, Boltzmann constant over electron charge
+    localparam real K_OVER_Q = 8.617333262e-5;  // V/K
 
-    function automatic real v_d(input real temp_c);
-        real tk;
-        tk = temp_c + 273.15;
+    // Diode law
+    function automatic real v_d(input real tk);
         return V_G0 - (V_G0 - V_D0) * tk / T0 - (ETA - 1.0) * K_OVER_Q * tk * $ln(tk / T0);
     endfunction
 
-    function automatic logic decide(input real tap, input real vd);
-        return (vd < tap - V_OS);
+    // A comparator with an unknown select decides only where both of its thresholds agree.
+    function automatic logic pick(input logic sel, input logic when_low, input logic when_high);
+        if (sel === 1'b0) return when_low;
+        if (sel === 1'b1) return when_high;
+        return (when_low === when_high) ? when_low : 1'bx;
     endfunction
 
-    // Settling: t_up is the time of the last EN rise. Each rise schedules a re-evaluation
-    // T_SETTLE_US later by toggling settle_tick (a stale one, left by an earlier and
-    // shorter pulse, re-evaluates harmlessly).
+    // Settling after each EN rise
     realtime t_up;
     logic    en_was;
     bit      settle_tick;
 
-    real  va, vd, tap_c, tap_h;
-    logic trip_c, trip_h, settled;
+    real  tk, va, vd, vw_cool, vw_held, tap_c, tap_h;
+    logic settled, trip_c, trip_h, wtrip_c, wtrip_h;
 
-    always @(en, vbg, t_c, hyst, settle_tick) begin
+    always @(en, vbg, t_c, hyst, whyst, settle_tick) begin
         if (en === 1'b1 && en_was !== 1'b1) begin
             t_up = $realtime;
             settle_tick <= #(T_SETTLE_US * 1000.0) ~settle_tick;
         end
         en_was = en;
+        settled = (en === 1'b1) && ($realtime - t_up >= T_SETTLE_US * 1000.0 - 1.0e-3);
 
+        tk      = t_c + 273.15;
         va      = vbg + V_BUF_OS;
-        vd      = v_d(t_c);
+        vd      = v_d(tk);
+        vw_cool = vd - K_OVER_Q * tk * $ln(N_W_COOL);
+        vw_held = vd - K_OVER_Q * tk * $ln(N_W_HELD);
         tap_c   = va * K_C;
         tap_h   = va * K_H;
-        trip_c  = decide(tap_c, vd);
-        trip_h  = decide(tap_h, vd);
-        settled = (en === 1'b1) && ($realtime - t_up >= T_SETTLE_US * 1000.0 - 1.0e-3);
-        if (en === 1'b0)         trip = 1'b0;     // clamped
-        else if (en !== 1'b1)    trip = 1'bx;     // unknown enable
-        else if (!settled)       trip = 1'bx;     // waking: not yet a decision
-        else if (hyst === 1'b0)  trip = trip_c;
-        else if (hyst === 1'b1)  trip = trip_h;
-        else                     trip = (trip_c === trip_h) ? trip_c : 1'bx;
+
+        // TRIP = V_D < TAP, WTRIP = V_W < TAP, each less its own offset
+        trip_c     = vd < tap_c - V_OS_RISE;
+        trip_h     = vd < tap_h - V_OS_FALL;
+        wtrip_c    = pick(whyst, vw_cool < tap_c - V_OS_WRISE, vw_held < tap_c - V_OS_WFALL);
+        wtrip_h    = pick(whyst, vw_cool < tap_h - V_OS_WRISE, vw_held < tap_h - V_OS_WFALL);
+
+        // EN low clamps both outputs low; while waking they are not yet decisions.
+        if (en === 1'b0) begin
+            trip  = 1'b0;
+            wtrip = 1'b0;
+        end else if (en !== 1'b1 || !settled) begin
+            trip  = 1'bx;
+            wtrip = 1'bx;
+        end else begin
+            trip  = pick(hyst, trip_c, trip_h);
+            wtrip = pick(hyst, wtrip_c, wtrip_h);
+        end
     end
 endmodule

@@ -17,8 +17,8 @@ import sys
 
 TOP = "saith_seq"
 # The .subckt pin order that spice/saith.spice instantiates.
-INPUTS = ["CLK", "EN", "TRIP", "TFORCE"]
-OUTPUTS = ["READY", "FLAG", "HYST"]
+INPUTS = ["CLK", "EN", "TRIP", "TFORCE", "WTRIP"]
+OUTPUTS = ["READY", "FLAG", "HYST", "WARN", "WHYST"]
 PINS = ["VDD", "VSS"] + INPUTS + OUTPUTS
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

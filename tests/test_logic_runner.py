@@ -1,10 +1,4 @@
-"""Tests of the logic bench's runner (benches/logic/run.sh), which reads the benches' summaries.
-
-Each test runs the runner on a copy of the sequencer, the front end's model and the benches in a
-temporary folder, some of them broken on purpose: a bench that ends without its summary, or
-sources that do not compile, must stop the runner with an error, not pass as zero failures.
-Needs Icarus and the kit's cell Verilog under $PDK_ROOT, as the bench does.
-"""
+"""Tests of the logic bench's runner (benches/logic/run.sh) on copies of the sources, some broken."""
 
 import os
 import re
@@ -12,17 +6,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FILES = ["benches/logic/run.sh", "benches/logic/saith_logic_tb.sv", "benches/logic/saith_reset_tb.sv",
          "rtl/saith_seq.sv", "model/saith_afe.sv", "model/saith.sv"]
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or not os.environ.get("PDK_ROOT"),
-                                reason="needs Icarus and the kit (PDK_ROOT)")
-
-
 def copy(tmp_path):
+    # Icarus and the kit are needed, as by the bench itself: a missing one fails the test.
+    assert shutil.which("iverilog") and os.environ.get("PDK_ROOT"), "needs Icarus and the kit (PDK_ROOT)"
     for name in FILES:
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)

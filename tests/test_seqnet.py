@@ -17,11 +17,14 @@ BUF = {"ports": {"X": {"direction": "output", "bits": [2]}, "A": {"direction": "
 
 
 def design():
-    """ready = buf(en), flag = buf(trip), hyst = buf(tforce); clk is read by nothing."""
-    ports = {name: {"direction": "input", "bits": [bit]} for name, bit in (("clk", 2), ("en", 3), ("trip", 4), ("tforce", 5))}
-    ports |= {name: {"direction": "output", "bits": [bit]} for name, bit in (("ready", 6), ("flag", 7), ("hyst", 8))}
+    """ready = buf(en), flag = buf(trip), hyst = buf(tforce), warn = buf(wtrip), whyst = buf(en);
+    clk is read by nothing."""
+    ports = {name: {"direction": "input", "bits": [bit]}
+             for name, bit in (("clk", 2), ("en", 3), ("trip", 4), ("tforce", 5), ("wtrip", 9))}
+    ports |= {name: {"direction": "output", "bits": [bit]}
+              for name, bit in (("ready", 6), ("flag", 7), ("hyst", 8), ("warn", 10), ("whyst", 11))}
     cells = {f"u{n}": {"type": "sky130_fd_sc_hd__buf_1", "connections": {"X": [out], "A": [inp]}}
-             for n, (inp, out) in enumerate(((3, 6), (4, 7), (5, 8)))}
+             for n, (inp, out) in enumerate(((3, 6), (4, 7), (5, 8), (9, 10), (3, 11)))}
     return {"creator": "a test", "modules": {"saith_seq": {"ports": ports, "cells": cells, "netnames": {}},
                                              "sky130_fd_sc_hd__buf_1": BUF}}
 
@@ -37,9 +40,10 @@ def run(tmp_path, netlist):
 def test_pins_in_the_kit_order(tmp_path):
     code, text = run(tmp_path, design())
     assert code == 0
-    assert ".subckt saith_seq VDD VSS CLK EN TRIP TFORCE READY FLAG HYST" in text
+    assert ".subckt saith_seq VDD VSS CLK EN TRIP TFORCE WTRIP READY FLAG HYST WARN WHYST\n" in text
     assert "xu0 EN VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_1" in text
     assert "xu1 TRIP VSS VSS VDD VDD FLAG sky130_fd_sc_hd__buf_1" in text
+    assert "xu3 WTRIP VSS VSS VDD VDD WARN sky130_fd_sc_hd__buf_1" in text
     assert "* kit cells: sky130_fd_sc_hd__buf_1" in text
     assert ".subckt sky130_fd_sc_hd__buf_1" not in text
 
@@ -53,7 +57,7 @@ def broken(change):
 @pytest.mark.parametrize("change, message", [
     (lambda m: m["cells"]["u0"].update(type="sky130_fd_sc_hd__nokit_1"), "lacks"),
     (lambda m: m["cells"].pop("u1"), "no driver"),
-    (lambda m: m["cells"].update(u3={"type": "sky130_fd_sc_hd__buf_1", "connections": {"X": [7], "A": [3]}}), "2 drivers"),
+    (lambda m: m["cells"].update(u5={"type": "sky130_fd_sc_hd__buf_1", "connections": {"X": [7], "A": [3]}}), "2 drivers"),
     (lambda m: m["cells"]["u0"]["connections"].pop("A"), "not connected"),
     (lambda m: m["cells"]["u0"]["connections"].update(A=["1"]), "constant"),
     (lambda m: m["ports"].pop("hyst"), "ports"),

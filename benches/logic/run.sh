@@ -1,15 +1,5 @@
 #!/usr/bin/env bash
-# The logic bench (SAITH architecture, section 6): the sequencer's self-checking bench
-# (saith_logic_tb.sv) and its reset test (saith_reset_tb.sv), both in Icarus, on
-# rtl/saith_seq.sv with the kit's clock gate (the kit's cell Verilog, functional, unit delay)
-# around the front end's model (model/saith.sv, model/saith_afe.sv).
-#
-# Prints each failed check and each unknown output, then
-#   checks = N          checks made by the bench
-#   failures = N        checks failed (row logic_bench)
-#   reset_unknowns = N  unknown outputs after reset (row logic_reset)
-# Works in $SIGNOFF_DIR (build/logic when run by hand). Exits non-zero if Icarus fails to
-# compile or run, or a bench ends without its summary.
+# The logic bench: the sequencer's testbench and reset test in Icarus, in $SIGNOFF_DIR
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -56,7 +46,7 @@ run saith_reset_tb
 samples=$(figure "$out/saith_reset_tb.log" samples)
 unknowns=$(figure "$out/saith_reset_tb.log" reset_unknowns)
 
-# A bench that made no checks (or a reset test with no samples) proves nothing.
+# A bench with no checks or no reset samples proves nothing.
 if [ "$checks" -eq 0 ] || [ "$samples" -eq 0 ]; then
     echo "logic: no checks made ($checks) or no reset samples ($samples)" >&2
     exit 1

@@ -1,28 +1,23 @@
-// saith_reset_tb: the SAITH sequencer's reset test (SAITH architecture, section 2: no
-// internal power-on reset; EN is held low while VDD ramps). Icarus starts every flop and the
-// clock gate's latch unknown, and every digital input unknown. Then:
-//   1. EN low, the clock and TFORCE still unknown: READY and FLAG must be known at once.
-//   2. TFORCE low and the clock running, EN low: the reset proper.
-//   3. EN rises (CLK low); through the wake, READY, heating, cooling and TFORCE.
-//   4. Every input unknown again for a while (a glitching SoC), then EN low and TFORCE low.
-//   5. EN rises (CLK high); through the wake, READY and a hot die.
-// From 1 on (HYST from 2 on, since HYST = TFORCE while not ready), the outputs are sampled
-// every 50 ns and at once after each input change but in 4; each unknown (X or Z) output at a
-// sample adds one to reset_unknowns.
+// Reset test of the SAITH sequencer: no output may be unknown once EN is driven low
 //
-// Prints one line for each unknown, then "samples = N" and "reset_unknowns = N".
+// Icarus starts every flop, the clock gate's latch and every input unknown. From EN low on,
+// READY, FLAG and WARN are sampled every 50 ns and after each change; HYST and WHYST, which
+// equal TFORCE until READY, from TFORCE low on. A glitching SoC (every input unknown) is not
+// sampled until EN is low again.
 `timescale 1ns / 1ps
 
 module saith_reset_tb;
     logic EN, CLK, TFORCE;  // unknown from time 0
     real  VBG = 1.2, T = 95.0;
-    wire  FLAG, READY;
+    wire  FLAG, READY, WARN;
 
-    saith dut (.EN(EN), .CLK(CLK), .VBG(VBG), .T(T), .TFORCE(TFORCE), .FLAG(FLAG), .READY(READY));
-    wire HYST = dut.hyst;
+    saith dut (.EN(EN), .CLK(CLK), .VBG(VBG), .T(T), .TFORCE(TFORCE), .FLAG(FLAG), .READY(READY),
+               .WARN(WARN));
+    wire HYST  = dut.hyst;
+    wire WHYST = dut.whyst;
 
     int samples = 0, unknowns = 0;
-    bit watch_rf = 1'b0, watch_h = 1'b0;  // sampling READY and FLAG; HYST
+    bit watch_rf = 1'b0, watch_h = 1'b0;  // READY, FLAG and WARN; HYST and WHYST
 
     function automatic bit known(input logic v);
         return v === 1'b0 || v === 1'b1;
@@ -33,9 +28,14 @@ module saith_reset_tb;
         samples++;
         if (!known(READY)) begin unknowns++; $display("UNKNOWN at %0t, %s: READY %b", $time, where, READY); end
         if (!known(FLAG))  begin unknowns++; $display("UNKNOWN at %0t, %s: FLAG %b", $time, where, FLAG); end
+        if (!known(WARN))  begin unknowns++; $display("UNKNOWN at %0t, %s: WARN %b", $time, where, WARN); end
         if (watch_h && !known(HYST)) begin
             unknowns++;
             $display("UNKNOWN at %0t, %s: HYST %b", $time, where, HYST);
+        end
+        if (watch_h && !known(WHYST)) begin
+            unknowns++;
+            $display("UNKNOWN at %0t, %s: WHYST %b", $time, where, WHYST);
         end
     endtask
 
@@ -45,7 +45,7 @@ module saith_reset_tb;
         #25;
         forever begin sample(phase); #50; end
     end
-    always @(READY, FLAG, HYST) #0 sample({phase, ", output change"});
+    always @(READY, FLAG, HYST, WARN, WHYST) #0 sample({phase, ", output change"});
 
     // The clock, once started: rising at 500 ns into each microsecond.
     bit clk_on = 1'b0;
@@ -81,6 +81,7 @@ module saith_reset_tb;
         EN = 1'b1;
         #1 sample(phase);
         run_us(20);
+        phase = "ready: warning";  T = 109.0; #1 sample(phase); run_us(3);
         phase = "ready: heated";   T = 135.0; #1 sample(phase); run_us(3);
         phase = "ready: mid";      T = 95.0;  #1 sample(phase); run_us(3);
         phase = "ready: cooled";   T = 55.0;  #1 sample(phase); run_us(3);
