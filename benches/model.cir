@@ -1,8 +1,6 @@
-* SAITH model bench circuit: the behavioural model (model/saith.va, compiled by make into
-* build/model/saith.osdi) driven as the func bench drives the macro (benches/func.cir), with the
-* die temperature on its T pin. saith.model writes the fitted .model card saith_fit, sets vdd
-* and the times below, loads the OSDI file from the run folder's .spiceinit, and reads FLAG,
-* READY and T. Times of events that a run does not use lie far beyond its end.
+* SAITH model bench circuit: the compiled model driven as the func bench drives the macro
+* saith.model adds the fitted card saith_fit and the times below; the times of events that a run
+* does not use lie far beyond its end.
 
 .param t_en1=2u t_en_off=1 t_en2=2 t_force_on=1 t_force_off=2
 * Die temperature, 1 V = 1 C: t_lo until t_hold, up to t_hi over t_ramp, back down over t_ramp.
@@ -20,7 +18,8 @@ Vbg vbg_s 0 1.2
 Rbg vbg_s vbg 20k
 Vt t 0 PWL(0 {t_lo} {t_hold} {t_lo} {t_hold+t_ramp} {t_hi} {t_hold+2*t_ramp} {t_lo})
 
-Ndut vdd 0 en vbg t tforce flag ready saith_fit
-* FLAG and READY each load a kit gate's input, about 5 fF.
+Ndut vdd 0 en vbg t tforce flag ready warn saith_fit
+* a kit gate's input on each output
 Cflag flag 0 5f
 Cready ready 0 5f
+Cwarn warn 0 5f

@@ -1,26 +1,29 @@
-* SAITH model bench, block record (a): the diode voltage V_D and the buffer's output VA over
-* temperature, on saith_afe in the trip bench's leg (EN high, 1.2 V bandgap through 20 kohm,
-* HYST forced by a bench source). Both hysteresis states, 55 to 135 C in 20 C steps, around
-* both trips; saith.fit solves the diode law from 55, 95 and 135 C and takes the buffer
-* offset at the trips (75 C hot, 115 C cold). V_D is the core's I_D port, VA a net of
-* saith_afe: both are names that the extracted netlists keep.
+* SAITH model bench, block record: V_D, V_W and VA over temperature on saith_afe
+* The trip bench's leg with HYST and WHYST forced: cold (both open), hot (HYST closed) and held
+* (WHYST closed), 55 to 135 C in 10 C steps. I_D, I_W and VA are nets of saith_afe, whose names
+* the extracted leaves keep.
 .include afe.cir
 
-* hot = 0: switch open (cold state); hot = 1: switch closed
-.param hot=0
+.param hot=0 whyst=0
 
 Vdd vdd 0 {vdd}
 Vhy hyst_s 0 {hot*vdd}
-Xleg vdd hyst_s trip afe_leg
+Vwh whyst_s 0 {whyst*vdd}
+Xleg vdd hyst_s trip whyst_s wtrip afe_leg
 
 .control
 set wr_singlescale
 set wr_vecnames
-dc temp 55 135 20
-wrdata afe_cold.txt v(xleg.xdut.i_d) v(xleg.xdut.va) v(xleg.vbg) v(vdd)
+dc temp 55 135 10
+wrdata afe_cold.txt v(xleg.xdut.i_d) v(xleg.xdut.i_w) v(xleg.xdut.va) v(xleg.vbg) v(vdd)
 alterparam hot=1
 reset
-dc temp 55 135 20
-wrdata afe_hot.txt v(xleg.xdut.i_d) v(xleg.xdut.va) v(xleg.vbg) v(vdd)
+dc temp 55 135 10
+wrdata afe_hot.txt v(xleg.xdut.i_d) v(xleg.xdut.i_w) v(xleg.xdut.va) v(xleg.vbg) v(vdd)
+alterparam hot=0
+alterparam whyst=1
+reset
+dc temp 55 135 10
+wrdata afe_held.txt v(xleg.xdut.i_d) v(xleg.xdut.i_w) v(xleg.xdut.va) v(xleg.vbg) v(vdd)
 .endc
 .end

@@ -1,30 +1,21 @@
 """Fit of the SAITH model's parameters (model/saith.va) to the blocks' transistor simulations.
 
-The model (SAITH architecture, section 7) trips where the diode voltage meets the comparator's
-threshold on the divider's tap:
+Block records (benches/model_afe.sp, benches/model_cmp.sp), each a wrdata file:
 
-    V_D(T) = V_G0 - (V_G0 - V_D0) T_K/T0 - (eta - 1) V_T ln(T_K/T0),  T_K = T + 273.15
-    TAP    = VA (k_c + (k_h - k_c) x),  VA = VBG + V_BO
-    y      = tanh((TAP - V_D - V_os)/V_w)
+  afe/afe_STATE.txt  saith_afe over temperature, STATE cold (HYST 0, WHYST 0), hot (HYST 1) or
+                     held (WHYST 1). V_D at 55, 95 and 135 C gives V_G0, V_D0 and eta by an exact
+                     three-point solve; V_D - V_W at the WARN rise (cold) and fall (held) gives
+                     N_W = exp((V_D - V_W)/V_T) in each WHYST state; VA - VBG at the main trips
+                     gives the buffer offset.
+  TRIP/cmp_VA_SWEEP  one comparator's input swept upward against a forced VA and HYST, at the
+                     temperature of one trip: cold/ (main, rising trip), hot/ (main, release),
+                     wrise/ and wfall/ (WARN comparator, rise and fall). Its output falls through
+                     VDD/2 at V* = k VA - V_os; VA = 1.15 and 1.25 V give k and V_os.
 
-Two block records give its parameters (benches/model_afe.sp, benches/model_cmp.sp):
-
-  diode and buffer  saith_afe over temperature, in both hysteresis states (afe/afe_cold.txt,
-                    afe/afe_hot.txt): V_D at 55, 95 and 135 C gives V_G0, V_D0 and eta by an exact
-                    three-point solve (the law is linear in V_G0, V_D0 and eta - 1); VA - VBG at the
-                    trips (115 C cold, 75 C hot) gives the buffer offset V_BO.
-  comparator        saith_bias and saith_core with VA and HYST forced and V_D swept upward (cold/ at
-                    115 C, hot/ at 75 C; cmp_lo_* at VA = 1.15 V, cmp_hi_* at 1.25 V): TRIP falls
-                    through VDD/2 at V_D* = k VA - V_os. Two VA values give k and V_os in each state
-                    (k_c cold, k_h hot); the model's one V_os is the two states' mean. TRIP's steepest
-                    slope on the fine sweep gives V_w = VDD/(2 slope), the width of a tanh of that
-                    slope (at most half the fine step where TRIP switches within one step).
-
-Each record is a wrdata file (wr_singlescale, wr_vecnames): a header of vector names, the sweep's
-scale first, then a row of numbers a point. A record that the fit cannot trust is refused with a
-FitError naming the file and the fault: missing or empty, a missing or non-numeric column, a
-ragged row, a scale that does not rise, a diode voltage that does not fall with temperature or
-leaves the law, no crossing, several, or one of the wrong sense. A refused record gives no figure.
+Each comparator's offset is taken at its own trip: the main comparator's k_c and k_h come from
+cold/ and hot/, and each offset is the tap less the threshold at the bench's VA (1.2 V plus the
+buffer offset), so the model's threshold meets each record's at its VA. A record that the fit
+cannot trust raises FitError naming the file and the fault.
 """
 
 import dataclasses
@@ -38,7 +29,11 @@ K_OVER_Q = 1.380649e-23 / 1.602176634e-19   # V/K
 CELSIUS0 = 273.15                            # K at 0 C
 T0 = 368.15                                  # K: the law's reference temperature, 95 C
 DIODE_TEMPS = (55.0, 95.0, 135.0)            # C: the three points of the diode law
-COLD_TRIP, HOT_TRIP = 115.0, 75.0            # C: where the buffer offset is taken (the trips)
+COLD_TRIP, HOT_TRIP = 115.0, 75.0            # C: the main trips
+WARN_RISE, WARN_FALL = 101.0, 97.0           # C: the WARN trips, in the cool state
+VBG = 1.2                                    # V: the bench's bandgap
+# the afe record's columns: the two emitters, VA and the bandgap pin
+VD, VW, VA, VBG_NODE = "v(xleg.xdut.i_d)", "v(xleg.xdut.i_w)", "v(xleg.xdut.va)", "v(xleg.vbg)"
 # A diode voltage off the fitted law by more than this at any swept temperature is refused: the
 # kit's pnp fed by the reference follows the law to about 0.2 mV over 35-155 C.
 LAW_TOLERANCE = 2e-3                         # V
@@ -96,7 +91,7 @@ def falling_crossing(x, y, level, where):
 
 @dataclasses.dataclass
 class Decision:
-    """Where TRIP falls through VDD/2 at one VA: V_D* = k VA - V_os, and the transition width."""
+    """Where the output falls through VDD/2 at one VA: V* = k VA - V_os, and the transition width."""
     va: float
     vd: float
     vw: float
@@ -107,8 +102,8 @@ def decision(paths):
     crossing, and each finer sweep holds the coarser one's crossing within the coarser step."""
     found = []
     for path in paths:
-        table = read_table(path, "v-sweep", ("v(trip)", "v(vdd)", "v(va)"))
-        vd, trip_v, vdd, va = table["v-sweep"], table["v(trip)"], table["v(vdd)"], table["v(va)"]
+        table = read_table(path, "v-sweep", ("v(out)", "v(vdd)", "v(va)"))
+        vd, trip_v, vdd, va = table["v-sweep"], table["v(out)"], table["v(vdd)"], table["v(va)"]
         if np.ptp(va) > 1e-6:
             raise FitError(f"{path}: VA is not constant over the sweep ({va.min():.6f} to {va.max():.6f} V)")
         if not 0.9 <= va[0] <= 1.5:
@@ -133,13 +128,18 @@ def decision(paths):
 
 
 def divider(low, high):
-    """(k, V_os) from the decisions at two VA values: V_D* = k VA - V_os."""
+    """(k, V_os) from the decisions at two VA values: V* = k VA - V_os."""
     if high.va - low.va < 0.01:
         raise FitError(f"the two VA values ({low.va:.4f}, {high.va:.4f} V) are not 10 mV apart and rising")
     k = (high.vd - low.vd) / (high.va - low.va)
     if not 0.2 < k < 0.8:
         raise FitError(f"the divider ratio {k:.4f} is no tap's (the comparator's range is 0.35-0.65 V)")
     return k, k * low.va - low.vd
+
+
+def threshold(low, high, va):
+    """The decision's input voltage at va, on the line through the two decisions."""
+    return low.vd + (high.vd - low.vd) * (va - low.va) / (high.va - low.va)
 
 
 # ---- the whole fit --------------------------------------------------------------------------
@@ -152,25 +152,30 @@ class Parameters:
     eta: float
     kc: float
     kh: float
-    vos: float
+    vosr: float
+    vosf: float
     vw: float
     vbo: float
+    nwc: float = 2.25
+    nwh: float = 3.0
+    voswr: float = 0.0
+    voswf: float = 0.0
     t0: float = T0
-    # Checks, not model parameters: the diode law's worst miss, and the two states' offsets.
+    # a check, not a model parameter
     law_error: float = 0.0
-    vos_cold: float = 0.0
-    vos_hot: float = 0.0
 
     def model_card(self, name="saith_fit"):
         """A .model card for the compiled model (module saith)."""
-        return (f".model {name} saith vg0={self.vg0:.9g} vd0={self.vd0:.9g} eta={self.eta:.9g} "
-                f"t0={self.t0:.9g} kc={self.kc:.9g} kh={self.kh:.9g} vos={self.vos:.9g} "
-                f"vw={self.vw:.9g} vbo={self.vbo:.9g}")
+        values = {key: getattr(self, key) for key in
+                  ("vg0", "vd0", "eta", "t0", "nwc", "nwh", "kc", "kh", "vosr", "vosf", "voswr", "voswf", "vw", "vbo")}
+        return f".model {name} saith " + " ".join(f"{key}={value:.9g}" for key, value in values.items())
 
     def figures(self):
         """The printed figures, "name = number"."""
         return {"vg0_v": self.vg0, "vd0_v": self.vd0, "eta": self.eta, "kc": self.kc, "kh": self.kh,
-                "vos_mv": 1e3 * self.vos, "vos_cold_mv": 1e3 * self.vos_cold, "vos_hot_mv": 1e3 * self.vos_hot,
+                "nw_cool": self.nwc, "nw_held": self.nwh,
+                "vos_rise_mv": 1e3 * self.vosr, "vos_fall_mv": 1e3 * self.vosf,
+                "vos_warn_rise_mv": 1e3 * self.voswr, "vos_warn_fall_mv": 1e3 * self.voswf,
                 "vw_mv": 1e3 * self.vw, "vbo_mv": 1e3 * self.vbo, "vd_law_err_mv": 1e3 * self.law_error}
 
 
@@ -182,41 +187,74 @@ def at_temperature(table, temp_c, column, path):
     return float(table[column][hits[0]])
 
 
+def ratio(table, temp_c, path):
+    """N_W = exp((V_D - V_W)/V_T) at temp_c, interpolated between the swept temperatures."""
+    temps = table["temp-sweep"]
+    if not temps[0] <= temp_c <= temps[-1]:
+        raise FitError(f"{path}: the sweep ({temps[0]:g} to {temps[-1]:g} C) misses {temp_c:g} C")
+    step = table[VD] - table[VW]
+    if np.any(step <= 0):
+        raise FitError(f"{path}: V_W is not below V_D at every temperature")
+    n = np.exp(step / (K_OVER_Q * (temps + CELSIUS0)))
+    found = float(np.interp(temp_c, temps, n))
+    if not 1.2 < found < 6:
+        raise FitError(f"{path}: N_W {found:.3f} at {temp_c:g} C is no ratio of the WARN mirror's units")
+    return found
+
+
+def comparator(folder, name):
+    """The decisions of one comparator record (folder/name) at VA low and high."""
+    return [decision([folder / name / f"cmp_{va}_{sweep}.txt" for sweep in ("coarse", "medium", "fine")])
+            for va in ("lo", "hi")]
+
+
 def fit(folder):
-    """The model's Parameters from the block records in folder (afe/, cold/, hot/)."""
+    """The model's Parameters from the block records in folder."""
     folder = Path(folder)
-    columns = ("v(xleg.xdut.i_d)", "v(xleg.xdut.va)", "v(xleg.vbg)")
     afe = {}
-    for state in ("cold", "hot"):
+    for state in ("cold", "hot", "held"):
         path = folder / "afe" / f"afe_{state}.txt"
-        afe[state] = (read_table(path, "temp-sweep", columns), path)
+        afe[state] = (read_table(path, "temp-sweep", (VD, VW, VA, VBG_NODE)), path)
+
+    # diode law
     cold, cold_path = afe["cold"]
     temps = cold["temp-sweep"]
-    vd = cold["v(xleg.xdut.i_d)"]
+    vd = cold[VD]
     if np.any(np.diff(vd) >= 0):
         raise FitError(f"{cold_path}: the diode voltage does not fall with temperature")
-    points = [at_temperature(cold, temp, "v(xleg.xdut.i_d)", cold_path) for temp in DIODE_TEMPS]
+    points = [at_temperature(cold, temp, VD, cold_path) for temp in DIODE_TEMPS]
     vg0, vd0, eta = diode_law(DIODE_TEMPS, points)
     law_error = float(np.max(np.abs(diode_voltage(temps, vg0, vd0, eta) - vd)))
     if law_error > LAW_TOLERANCE:
         raise FitError(f"{cold_path}: the diode voltage leaves the fitted law by {1e3 * law_error:.2f} mV")
+
+    # WARN diode's current ratio in each WHYST state
+    nwc = ratio(cold, WARN_RISE, cold_path)
+    held, held_path = afe["held"]
+    nwh = ratio(held, WARN_FALL, held_path)
+
+    # buffer
     offsets = []
     for state, temp in (("cold", COLD_TRIP), ("hot", HOT_TRIP)):
         table, path = afe[state]
-        offsets.append(at_temperature(table, temp, "v(xleg.xdut.va)", path)
-                       - at_temperature(table, temp, "v(xleg.vbg)", path))
+        offsets.append(at_temperature(table, temp, VA, path) - at_temperature(table, temp, VBG_NODE, path))
     vbo = float(np.mean(offsets))
     if abs(vbo) > 0.05:
         raise FitError(f"{folder / 'afe'}: buffer offset {1e3 * vbo:.1f} mV; VA does not follow VBG")
-    ratios = {}
-    widths = []
-    for state in ("cold", "hot"):
-        low, high = (decision([folder / state / f"cmp_{va}_{sweep}.txt" for sweep in ("coarse", "medium", "fine")])
-                     for va in ("lo", "hi"))
-        ratios[state] = divider(low, high)
-        widths += [low.vw, high.vw]
-    (kc, vos_cold), (kh, vos_hot) = ratios["cold"], ratios["hot"]
+    va = VBG + vbo
+
+    # comparators, each at its own trip
+    decisions = {name: comparator(folder, name) for name in ("cold", "hot", "wrise", "wfall")}
+    kc, _ = divider(*decisions["cold"])
+    kh, _ = divider(*decisions["hot"])
     if not kh > kc:
         raise FitError(f"the hot ratio {kh:.4f} is not above the cold one {kc:.4f}: the switch does not raise the tap")
-    return Parameters(vg0=vg0, vd0=vd0, eta=eta, kc=kc, kh=kh, vos=(vos_cold + vos_hot) / 2,
-                      vw=max(widths), vbo=vbo, law_error=law_error, vos_cold=vos_cold, vos_hot=vos_hot)
+    for name in ("wrise", "wfall"):
+        k, _ = divider(*decisions[name])
+        if abs(k - kc) > 0.01:
+            raise FitError(f"{folder / name}: the WARN comparator's tap ratio {k:.4f} is not the cold tap's {kc:.4f}")
+    offsets = {name: (kh if name == "hot" else kc) * va - threshold(*decisions[name], va) for name in decisions}
+    vw = max(found.vw for pair in decisions.values() for found in pair)
+    return Parameters(vg0=vg0, vd0=vd0, eta=eta, kc=kc, kh=kh, vosr=offsets["cold"], vosf=offsets["hot"],
+                      vw=vw, vbo=vbo, nwc=nwc, nwh=nwh, voswr=offsets["wrise"], voswf=offsets["wfall"],
+                      law_error=law_error)

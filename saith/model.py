@@ -1,26 +1,12 @@
 """The model bench: the SAITH model (model/saith.va) fitted at a corner and compared with the transistors.
 
-At the corner that signoff gives it, the bench
-  1. simulates the blocks (saith.fit's records): saith_afe over temperature in afe/
-     (benches/model_afe.sp), and the comparator against a forced tap in cold/ at 115 C and hot/
-     at 75 C (benches/model_cmp.sp);
-  2. fits the model's parameters to them (saith.fit);
-  3. runs the model in ngspice (benches/model.cir, the OSDI file that make compiles into
-     build/model/saith.osdi) in model/: EN high, the 1.2 V bandgap, TFORCE low, the die taken
-     from -40 to 140 C and back at 0.01 C/us (a hundredth of a degree a decision time): the
-     rising trip on the way up, the falling one on the way down, each where FLAG crosses VDD/2;
-     then func's six cases (saith.func) at the transistors' trips, among them keep (fall + 2 C)
-     and drop (fall - 2 C): TFORCE pulsed after READY, the state kept, then dropped;
-  4. runs the transistors' trip deck itself (benches/trip.sp, read by saith.trip) in trip/.
-Prints trip_err_c (the worse of the rising and falling trips' model-less-transistor magnitudes),
-trip_c and release_c (the model's rising and falling trips), rise_err_c and fall_err_c (model less
-transistors), the transistors' trips, the fitted parameters (saith.fit), keep_drop_errors (keep
-and drop cases with a wrong flag) and func_errors (all six cases), and writes the fitted .model
-card into model/saith_fit.model for records that use the model (benches/thermal.sp).
-
-A command bench: signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD. Each
-ngspice run has a folder of its own under SIGNOFF_DIR with a .spiceinit (one thread). A failed
-simulation, a refused record or a missing OSDI file exits non-zero with no figure.
+The blocks are simulated (saith.fit's records) and the model is fitted to them. The model then
+runs in ngspice on a die ramp from -40 to 140 C and back at 0.01 C/us, which gives its rising
+trip, its release and its WARN rise. Its WARN fall must be taken in the cool state, as the
+transistors' is, so a second ramp turns halfway between the model's WARN rise and its rising
+trip. func's six cases then run on the model at the transistors' trips, and the trip deck gives
+the transistors' four trips. trip_err_c and warn_err_c are the worse magnitudes of the model's
+trips less the transistors'. The fitted card is left in model/saith_fit.model.
 """
 
 import os
@@ -39,9 +25,11 @@ SOURCE = ROOT / "model" / "saith.va"
 US = 1e-6
 # As signoff's own runs: one thread, the kit's models read as HSPICE writes them.
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-# The model's ramp: -40 to 140 C and back, 0.01 C/us, a point at least every microsecond.
+# the model's ramps: 0.01 C/us, a point at least every microsecond
 RAMP_LOW, RAMP_HIGH, RAMP_RATE = -40.0, 140.0, 0.01 / US
 RAMP_HOLD = 20 * US
+# the WARN ramp starts well below the WARN fall, to save time
+WARN_RAMP_LOW = 60.0
 
 
 def folder_for(parent, name, osdi=False):
@@ -61,19 +49,23 @@ def run_deck(folder, name, lines):
 
 
 def block_records(header, netlist, folder):
-    """The block simulations that saith.fit reads: afe/, cold/ (115 C) and hot/ (75 C)."""
+    """The block simulations that saith.fit reads."""
     run_deck(folder_for(folder, "afe"), "model_afe",
              ["* SAITH model bench: saith_afe over temperature", header, f'.include "{netlist}"',
               f'.include "{BENCHES / "model_afe.sp"}"'])
-    for state, hot, temp in (("cold", 0, fit.COLD_TRIP), ("hot", 1, fit.HOT_TRIP)):
-        run_deck(folder_for(folder, state), "model_cmp",
-                 [f"* SAITH model bench: the comparator against the {state} tap at {temp:g} C",
-                  func.header_at(header, temp), f'.include "{netlist}"', f".param hot={hot}",
+    comparators = (("cold", 0, 0, 0, fit.COLD_TRIP, "the main comparator on the cold tap"),
+                   ("hot", 1, 0, 0, fit.HOT_TRIP, "the main comparator on the hot tap"),
+                   ("wrise", 0, 0, 1, fit.WARN_RISE, "the WARN comparator, WHYST open"),
+                   ("wfall", 0, 1, 1, fit.WARN_FALL, "the WARN comparator, WHYST closed"))
+    for name, hot, whyst, warn, temp, what in comparators:
+        run_deck(folder_for(folder, name), "model_cmp",
+                 [f"* SAITH model bench: {what} at {temp:g} C", func.header_at(header, temp),
+                  f'.include "{netlist}"', f".param hot={hot} whyst={whyst} warn={warn}",
                   f'.include "{BENCHES / "model_cmp.sp"}"'])
 
 
 def transistor_trips(header, netlist, folder):
-    """The transistors' rising and falling trips: the trip deck in trip/, read by saith.trip."""
+    """The transistors' trips, WARN's among them: the trip deck in trip/, read by saith.trip."""
     where = folder_for(folder, "trip")
     run_deck(where, "trip", ["* SAITH model bench: the transistors' trips", header, f'.include "{netlist}"',
                              f'.include "{BENCHES / "trip.sp"}"'])
@@ -91,28 +83,51 @@ def model_deck(folder, name, params, vdd, settings, stop, step, vectors):
     return folder / f"{name}.txt"
 
 
-def ramp_trip(temps, flag, level, rising):
-    """The temperature at which FLAG crosses level once on one leg of the ramp, the right way."""
+def ramp_trip(temps, values, level, rising, signal="FLAG"):
+    """The temperature at which an output crosses level once on one leg of a ramp, the right way."""
     way = "upward" if rising else "downward"
-    return trip.crossing(temps, flag, level, rising, where=f"the {way} ramp", error=BenchError,
-                         signal="the model's FLAG")
+    return trip.crossing(temps, values, level, rising, where=f"the {way} ramp", error=BenchError,
+                         signal=f"the model's {signal}")
+
+
+def ramp(params, vdd, folder, name, low, high):
+    """The model on a die ramp low -> high -> low: (upward, downward) as {column: array}."""
+    length = (high - low) / RAMP_RATE
+    columns = ("v(t)", "v(flag)", "v(warn)", "v(vdd)")
+    path = model_deck(folder, name, params, vdd,
+                      {"t_en1": 1 * US, "t_lo": low, "t_hi": high, "t_hold": RAMP_HOLD, "t_ramp": length},
+                      RAMP_HOLD + 2 * length, 1 * US, list(columns))
+    table = fit.read_table(path, "time", columns)
+    time = table["time"]
+    top = RAMP_HOLD + length
+    legs = ((time >= RAMP_HOLD) & (time <= top), time >= top)
+    if min(np.count_nonzero(leg) for leg in legs) < 100:
+        raise BenchError(f"{path}: the ramp wrote too few points")
+    return tuple({key: values[leg] for key, values in table.items()} for leg in legs)
 
 
 def model_trips(params, vdd, folder):
-    """(rise, fall) of the model: FLAG against T on the upward and downward ramps."""
-    ramp = (RAMP_HIGH - RAMP_LOW) / RAMP_RATE
-    path = model_deck(folder, "model_ramp", params, vdd,
-                      {"t_en1": 1 * US, "t_lo": RAMP_LOW, "t_hi": RAMP_HIGH, "t_hold": RAMP_HOLD, "t_ramp": ramp},
-                      RAMP_HOLD + 2 * ramp, 1 * US, ["v(t)", "v(flag)", "v(vdd)"])
-    table = fit.read_table(path, "time", ("v(t)", "v(flag)", "v(vdd)"))
-    time, temps, flag = table["time"], table["v(t)"], table["v(flag)"]
-    level = float(np.median(table["v(vdd)"])) / 2
-    top = RAMP_HOLD + ramp
-    up = (time >= RAMP_HOLD) & (time <= top)
-    down = time >= top
-    if np.count_nonzero(up) < 100 or np.count_nonzero(down) < 100:
-        raise BenchError(f"{path}: the ramp wrote too few points")
-    return ramp_trip(temps[up], flag[up], level, True), ramp_trip(temps[down], flag[down], level, False)
+    """The model's {rise, fall, warn_rise, warn_fall}: FLAG and WARN against T on two ramps."""
+    level = vdd / 2
+    up, down = ramp(params, vdd, folder, "model_ramp", RAMP_LOW, RAMP_HIGH)
+    trips = {"rise": ramp_trip(up["v(t)"], up["v(flag)"], level, True),
+             "fall": ramp_trip(down["v(t)"], down["v(flag)"], level, False),
+             "warn_rise": ramp_trip(up["v(t)"], up["v(warn)"], level, True, "WARN")}
+    # Once tripped, WARN is held to the main release: this leg must give exactly that.
+    release = ramp_trip(down["v(t)"], down["v(warn)"], level, False, "WARN")
+    if abs(release - trips["fall"]) > 0.05:
+        raise BenchError(f"the model's WARN fell at {release:.3f} C after the trip, not with FLAG at {trips['fall']:.3f} C")
+    if not trips["warn_rise"] < trips["rise"] - 1:
+        raise BenchError(f"the model's WARN rise {trips['warn_rise']:.3f} C is not below its rising trip {trips['rise']:.3f} C")
+    turn = (trips["warn_rise"] + trips["rise"]) / 2
+    up, down = ramp(params, vdd, folder, "model_warn_ramp", WARN_RAMP_LOW, turn)
+    again = ramp_trip(up["v(t)"], up["v(warn)"], level, True, "WARN")
+    if abs(again - trips["warn_rise"]) > 0.05:
+        raise BenchError(f"the model's WARN rose at {again:.3f} C on the second ramp, {trips['warn_rise']:.3f} C on the first")
+    if np.max(down["v(flag)"]) > level:
+        raise BenchError(f"the model's FLAG rose on the ramp that turned at {turn:.2f} C")
+    trips["warn_fall"] = ramp_trip(down["v(t)"], down["v(warn)"], level, False, "WARN")
+    return trips
 
 
 def model_cases(params, vdd, folder, rise, fall):
@@ -149,22 +164,33 @@ def main():
         block_records(header, netlist, folder)
         params = fit.fit(folder)
         transistors = transistor_trips(header, netlist, folder)
+        missing = {"rise_c", "fall_c", "warn_rise_c", "warn_fall_c"} - set(transistors)
+        if missing:
+            raise BenchError(f"the trip deck gave no {', '.join(sorted(missing))}")
         where = folder_for(folder, "model", osdi=True)
-        rise, fall = model_trips(params, vdd, where)
+        trips = model_trips(params, vdd, where)
         cases = model_cases(params, vdd, where, transistors["rise_c"], transistors["fall_c"])
     except (BenchError, fit.FitError, trip.SweepError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for line in (line for _, lines in cases.values() for line in lines):
         print(f"model miss: {line}")
+    errors = {name: trips[name] - transistors[f"{name}_c"] for name in trips}
     figures = {
-        "trip_err_c": max(abs(rise - transistors["rise_c"]), abs(fall - transistors["fall_c"])),
-        "trip_c": rise,
-        "release_c": fall,
-        "rise_err_c": rise - transistors["rise_c"],
-        "fall_err_c": fall - transistors["fall_c"],
+        "trip_err_c": max(abs(errors["rise"]), abs(errors["fall"])),
+        "warn_err_c": max(abs(errors["warn_rise"]), abs(errors["warn_fall"])),
+        "trip_c": trips["rise"],
+        "release_c": trips["fall"],
+        "warn_rise_c": trips["warn_rise"],
+        "warn_fall_c": trips["warn_fall"],
+        "rise_err_c": errors["rise"],
+        "fall_err_c": errors["fall"],
+        "warn_rise_err_c": errors["warn_rise"],
+        "warn_fall_err_c": errors["warn_fall"],
         "transistor_rise_c": transistors["rise_c"],
         "transistor_fall_c": transistors["fall_c"],
+        "transistor_warn_rise_c": transistors["warn_rise_c"],
+        "transistor_warn_fall_c": transistors["warn_fall_c"],
         **params.figures(),
         "keep_drop_errors": cases["keep"][0] + cases["drop"][0],
         "func_errors": sum(count for count, _ in cases.values()),
