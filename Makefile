@@ -8,6 +8,7 @@
 #   make test       pytest, then signoff run on each configuration in signoff/
 #   make study-res  the res-corner study (tt transistors, res low and high)
 #   make study-cross  the crossing study (process, supply and temperature crossings; poly alone)
+#   make study-model  the model bench at the crossing study's corners (not run by CI)
 #   make wake-late  the recorded case of VBG arriving after READY at 140 C
 #   make model      the behavioural model compiled by OpenVAF (build/model/saith.osdi)
 #   make thermal    the long thermal record on the model (not run by CI)
@@ -22,7 +23,7 @@ PYTHON_EXE ?= python3
 CELLS := saith_bias saith_buf saith_sense saith_div saith_comp
 XHOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all setup cells seq layout layout-png model thermal logic lint flow datasheet tt mismatch test pytest signoff study-res study-cross wake-late clean
+.PHONY: all setup cells seq layout layout-png model thermal logic lint flow datasheet tt mismatch test pytest signoff study-res study-cross study-model wake-late clean
 
 all: cells seq layout model
 
@@ -215,6 +216,12 @@ study-res: all
 # the poly corner alone), three ngspice runs at a time; run once, recorded in the design notes.
 study-cross: all
 	signoff sim study/crossings.toml trip pm startup wake -j 3
+
+# The model against the transistors at each crossing, three runs at a time, once; STUDY_FLAGS
+# passes --schematic while a drawn layout lags its schematic.
+STUDY_FLAGS ?=
+study-model: all
+	signoff sim study/crossings.toml model -j 3 --out build/study-model $(STUDY_FLAGS)
 
 clean:
 	rm -rf build
