@@ -51,6 +51,9 @@ module saith(VDD, VSS, EN, VBG, T, TFORCE, FLAG, READY, WARN);
     // pins
     parameter real vlogic = 0.05 from (0:inf);
     parameter real rout = 1e3 from (0:inf);
+    // Every output carries its own drain capacitance. Without it an unloaded WARN is a purely
+    // resistive node that snaps at its rise, and the solver lost its timestep there.
+    parameter real cout = 5e-15 from [0:inf);
     parameter real idd_on = 19.2e-6 from [0:inf);
     parameter real idd_off = 0.1e-6 from [0:inf);
 
@@ -94,9 +97,9 @@ module saith(VDD, VSS, EN, VBG, T, TFORCE, FLAG, READY, WARN);
         warn = 1 - (1 - V(w)) * (1 - yw) / 2 * (1 - flag);
 
         // outputs
-        I(FLAG, VSS) <+ (V(FLAG, VSS) - flag * V(VDD, VSS)) / rout;
-        I(READY, VSS) <+ (V(READY, VSS) - ready * V(VDD, VSS)) / rout;
-        I(WARN, VSS) <+ (V(WARN, VSS) - warn * V(VDD, VSS)) / rout;
+        I(FLAG, VSS) <+ (V(FLAG, VSS) - flag * V(VDD, VSS)) / rout + ddt(cout * V(FLAG, VSS));
+        I(READY, VSS) <+ (V(READY, VSS) - ready * V(VDD, VSS)) / rout + ddt(cout * V(READY, VSS));
+        I(WARN, VSS) <+ (V(WARN, VSS) - warn * V(VDD, VSS)) / rout + ddt(cout * V(WARN, VSS));
         I(VDD, VSS) <+ idd_off + (idd_on - idd_off) * en;
     end
 endmodule

@@ -2,21 +2,24 @@
 `timescale 1ns / 1ps
 
 module saith_afe #(
-    // Estimates (SAITH architecture, sections 4 and 11) until the tt fit is typed in
-    parameter real V_G0        = 1.1026,    // V
-    parameter real V_D0        = 0.5549,    // V, V_D at T0
-    parameter real T0          = 368.15,    // K
-    parameter real ETA         = 6.0776,
-    parameter real K_C         = 0.4298,    // tap ratio, switch open
-    parameter real K_H         = 0.4933,    // tap ratio, switch closed
-    parameter real V_BUF_OS    = 0.3605e-3, // V, VA - VBG
-    parameter real V_OS_RISE   = -0.7175e-3, // V, main comparator on the cold tap
-    parameter real V_OS_FALL   = -0.7175e-3, // V, main comparator on the hot tap
-    parameter real N_W_COOL    = 2.25,      // I_D/I_W, WHYST low
-    parameter real N_W_HELD    = 3.0,       // I_D/I_W, WHYST high
-    parameter real V_OS_WRISE  = -0.7175e-3, // V, WARN comparator, WHYST low
-    parameter real V_OS_WFALL  = -0.7175e-3, // V, WARN comparator, WHYST high
-    parameter real T_SETTLE_US = 7.5        // us, EN rising to valid TRIP and WTRIP
+    // The tt fit, from the model bench on the schematics (the layouts lagged WARN's ports):
+    // signoff sim signoff/saith.toml model --corner tt --schematic, 2026-12-25. Its model trips
+    // 114.82 C rising, 75.03 C falling, WARN 101.14 C rising and 96.52 C falling; the
+    // transistors' 114.79, 75.09, 101.13 and 96.51 C. T_SETTLE_US is the wake budget's 7.5 us.
+    parameter real V_G0        = 1.10257,    // V
+    parameter real V_D0        = 0.554907,   // V, V_D at T0
+    parameter real T0          = 368.15,     // K
+    parameter real ETA         = 6.07766,
+    parameter real K_C         = 0.429700,   // tap ratio, switch open
+    parameter real K_H         = 0.493300,   // tap ratio, switch closed
+    parameter real V_BUF_OS    = 0.358807e-3, // V, VA - VBG
+    parameter real V_OS_RISE   = -0.694948e-3, // V, main comparator on the cold tap
+    parameter real V_OS_FALL   = -0.985001e-3, // V, main comparator on the hot tap
+    parameter real N_W_COOL    = 2.27744,    // I_D/I_W, WHYST low
+    parameter real N_W_HELD    = 3.04335,    // I_D/I_W, WHYST high
+    parameter real V_OS_WRISE  = -0.699982e-3, // V, WARN comparator, WHYST low
+    parameter real V_OS_WFALL  = -0.699982e-3, // V, WARN comparator, WHYST high
+    parameter real T_SETTLE_US = 7.5         // us, EN rising to valid TRIP and WTRIP
 ) (
     input  logic en,
     input  real  vbg,
