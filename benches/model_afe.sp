@@ -1,7 +1,6 @@
 * SAITH model bench, block record: V_D, V_W and VA over temperature on saith_afe
-* The trip bench's leg with HYST and WHYST forced: cold (both open), hot (HYST closed) and held
-* (WHYST closed), 55 to 135 C in 10 C steps. I_D, I_W and VA are nets of saith_afe, whose names
-* the extracted leaves keep.
+* The trip bench's leg, cold (HYST and WHYST open), hot (HYST closed) and held (WHYST closed). I_D,
+* I_W and VA are nets of saith_afe itself, so the extracted leaves keep their names.
 .include afe.cir
 
 .param hot=0 whyst=0

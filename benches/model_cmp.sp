@@ -1,8 +1,5 @@
 * SAITH model bench, block record: one comparator's threshold against a forced tap
-* saith.model sets hot (HYST), whyst (WHYST) and warn (0: the main comparator on V_D, 1: the
-* WARN comparator on V_W) and runs the deck at one trip's temperature. The swept input rises
-* through the tap at VA = 1.15 and 1.25 V, coarse, medium and fine, and the comparator's output
-* falls through VDD/2.
+* saith.model sets hot, whyst and warn (0 for the main comparator, 1 for WARN's) and the temperature
 .param va=1.15
 
 Vdd vdd 0 {vdd}
@@ -29,7 +26,7 @@ Bout out 0 V = (1 - {warn}) * v(trip) + {warn} * v(wtrip)
 .control
 set wr_singlescale
 set wr_vecnames
-* VA low
+* VA low: coarse, medium and fine
 dc vsw 0.35 0.75 0.01
 wrdata cmp_lo_coarse.txt v(out) v(vdd) v(va)
 let half = v(vdd)[0]/2

@@ -1,6 +1,4 @@
 # saith_seq timing constraints
-# The neighbours are SoC registers on the same 1 MHz clock (EN and TFORCE in, FLAG, WARN and
-# READY out) and the front end's comparators (TRIP and WTRIP in) and switches (HYST and WHYST out).
 current_design saith_seq
 
 set period 1000.0                          ;# ns, 1 MHz
@@ -11,8 +9,9 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 1.0  [get_clocks clk]
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
-# The SoC side gets 20% of the period each way. EN is also allowed to change with no
-# relation to CLK (the synchroniser's job, architecture section 2); timing it as an SoC
+# The neighbours are SoC registers on the same clock and the front end's comparators and
+# switches. The SoC side gets 20% of the period each way. EN is also allowed to change with no
+# relation to CLK, which the synchroniser handles; timing it as an SoC
 # register output checks the clock gate's enable and the flops' recovery and removal
 # whenever the SoC does drive it from CLK. TRIP and WTRIP are asynchronous (comparators) and
 # reach the outputs through gates only: the same budget bounds those paths.

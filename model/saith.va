@@ -2,7 +2,7 @@
 //
 // T_K = V(T) + 273.15
 // V_D   = V_G0 - (V_G0 - V_D0) T_K/T0 - (eta - 1) V_T ln(T_K/T0)
-// V_W   = V_D - V_T ln(N_W),  N_W = n_wc + (n_wh - n_wc) w
+// V_W   = V_D - V_T ln(N_W),  ln N_W = ln n_wc + (ln n_wh - ln n_wc) w
 // VA    = VBG + V_BO
 // TAP   = VA (k_c + (k_h - k_c) x)
 // y     = tanh((TAP - V_D - V_os)/V_w),   V_os = v_osr + (v_osf - v_osr) x
@@ -51,9 +51,6 @@ module saith(VDD, VSS, EN, VBG, T, TFORCE, FLAG, READY, WARN);
     // pins
     parameter real vlogic = 0.05 from (0:inf);
     parameter real rout = 1e3 from (0:inf);
-    // Every output carries its own drain capacitance. Without it an unloaded WARN is a purely
-    // resistive node that snaps at its rise, and the solver lost its timestep there.
-    parameter real cout = 5e-15 from [0:inf);
     parameter real idd_on = 19.2e-6 from [0:inf);
     parameter real idd_off = 0.1e-6 from [0:inf);
 
@@ -69,7 +66,8 @@ module saith(VDD, VSS, EN, VBG, T, TFORCE, FLAG, READY, WARN);
         tk = max(V(T, VSS) + `P_CELSIUS0, 1.0);
         vt = `P_K * tk / `P_Q;
         vd = vg0 - (vg0 - vd0) * tk / t0 - (eta - 1) * vt * ln(tk / t0);
-        vwarn = vd - vt * ln(nwc + (nwh - nwc) * V(w));
+        // ln N_W, not N_W, follows w: it stays defined where Newton overshoots w far below 0.
+        vwarn = vd - vt * (ln(nwc) + (ln(nwh) - ln(nwc)) * V(w));
 
         // buffer, divider, comparators
         va = V(VBG, VSS) + vbo;
@@ -97,9 +95,9 @@ module saith(VDD, VSS, EN, VBG, T, TFORCE, FLAG, READY, WARN);
         warn = 1 - (1 - V(w)) * (1 - yw) / 2 * (1 - flag);
 
         // outputs
-        I(FLAG, VSS) <+ (V(FLAG, VSS) - flag * V(VDD, VSS)) / rout + ddt(cout * V(FLAG, VSS));
-        I(READY, VSS) <+ (V(READY, VSS) - ready * V(VDD, VSS)) / rout + ddt(cout * V(READY, VSS));
-        I(WARN, VSS) <+ (V(WARN, VSS) - warn * V(VDD, VSS)) / rout + ddt(cout * V(WARN, VSS));
+        I(FLAG, VSS) <+ (V(FLAG, VSS) - flag * V(VDD, VSS)) / rout;
+        I(READY, VSS) <+ (V(READY, VSS) - ready * V(VDD, VSS)) / rout;
+        I(WARN, VSS) <+ (V(WARN, VSS) - warn * V(VDD, VSS)) / rout;
         I(VDD, VSS) <+ idd_off + (idd_on - idd_off) * en;
     end
 endmodule

@@ -1,22 +1,4 @@
-"""Fit of the SAITH model's parameters (model/saith.va) to the blocks' transistor simulations.
-
-Block records (benches/model_afe.sp, benches/model_cmp.sp), each a wrdata file:
-
-  afe/afe_STATE.txt  saith_afe over temperature, STATE cold (HYST 0, WHYST 0), hot (HYST 1) or
-                     held (WHYST 1). V_D at 55, 95 and 135 C gives V_G0, V_D0 and eta by an exact
-                     three-point solve; V_D - V_W at the WARN rise (cold) and fall (held) gives
-                     N_W = exp((V_D - V_W)/V_T) in each WHYST state; VA - VBG at the main trips
-                     gives the buffer offset.
-  TRIP/cmp_VA_SWEEP  one comparator's input swept upward against a forced VA and HYST, at the
-                     temperature of one trip: cold/ (main, rising trip), hot/ (main, release),
-                     wrise/ and wfall/ (WARN comparator, rise and fall). Its output falls through
-                     VDD/2 at V* = k VA - V_os; VA = 1.15 and 1.25 V give k and V_os.
-
-Each comparator's offset is taken at its own trip: the main comparator's k_c and k_h come from
-cold/ and hot/, and each offset is the tap less the threshold at the bench's VA (1.2 V plus the
-buffer offset), so the model's threshold meets each record's at its VA. A record that the fit
-cannot trust raises FitError naming the file and the fault.
-"""
+"""Fit of the SAITH model's parameters (model/saith.va) to the blocks' transistor simulations."""
 
 import dataclasses
 from pathlib import Path
@@ -209,7 +191,14 @@ def comparator(folder, name):
 
 
 def fit(folder):
-    """The model's Parameters from the block records in folder."""
+    """The model's Parameters from the block records in folder.
+
+    afe/afe_STATE.txt is saith_afe over temperature with HYST and WHYST forced (cold: both open;
+    hot: HYST closed; held: WHYST closed). NAME/cmp_VA_SWEEP.txt is one comparator's input swept
+    upward at VA = 1.15 (lo) and 1.25 V (hi), coarse, medium and fine, at one trip's temperature:
+    cold and hot hold the main comparator at the rising trip and the release, wrise and wfall the
+    WARN comparator at its rise and fall.
+    """
     folder = Path(folder)
     afe = {}
     for state in ("cold", "hot", "held"):

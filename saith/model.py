@@ -1,13 +1,4 @@
-"""The model bench: the SAITH model (model/saith.va) fitted at a corner and compared with the transistors.
-
-The blocks are simulated (saith.fit's records) and the model is fitted to them. The model then
-runs in ngspice on a die ramp from -40 to 140 C and back at 0.01 C/us, which gives its rising
-trip, its release and its WARN rise. Its WARN fall must be taken in the cool state, as the
-transistors' is, so a second ramp turns halfway between the model's WARN rise and its rising
-trip. func's six cases then run on the model at the transistors' trips, and the trip deck gives
-the transistors' four trips. trip_err_c and warn_err_c are the worse magnitudes of the model's
-trips less the transistors'. The fitted card is left in model/saith_fit.model.
-"""
+"""The model bench: the SAITH model fitted at a corner and compared with the transistors."""
 
 import os
 import sys
@@ -25,9 +16,13 @@ SOURCE = ROOT / "model" / "saith.va"
 US = 1e-6
 # As signoff's own runs: one thread, the kit's models read as HSPICE writes them.
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-# the model's ramps: 0.01 C/us, a point at least every microsecond
+# the model's ramps: 0.01 C/us, written every microsecond
 RAMP_LOW, RAMP_HIGH, RAMP_RATE = -40.0, 140.0, 0.01 / US
 RAMP_HOLD = 20 * US
+# The solver's step must stay under half the switch states' time constant (tau, 100 ns). At 1 us
+# the trapezoidal rule carried x above 1 at the release, which held the hot tap, and the model
+# released 0.06 C late.
+RAMP_MAX_STEP = 50e-9
 # the WARN ramp starts well below the WARN fall, to save time
 WARN_RAMP_LOW = 60.0
 
@@ -72,13 +67,17 @@ def transistor_trips(header, netlist, folder):
     return trip.records("trip", where)
 
 
-def model_deck(folder, name, params, vdd, settings, stop, step, vectors):
-    """Run the model circuit with the fitted card; returns the wrdata file's path."""
+def model_deck(folder, name, params, vdd, settings, stop, step, vectors, max_step=None):
+    """Run the model circuit with the fitted card; returns the wrdata file's path.
+
+    The waveform is written every step; the solver's step is at most max_step (default: step).
+    """
     values = " ".join(f"{key}={value:.9g}" for key, value in settings.items())
+    max_step = step if max_step is None else max_step
     run_deck(folder, name, [
         f"* SAITH model bench: {name}", f".param vdd={vdd:.6g}", params.model_card("saith_fit"),
-        f'.include "{BENCHES / "model.cir"}"', f".param {values}",
-        ".control", f"save {' '.join(vectors)}", f"tran {step:.9g} {stop:.9g} 0 {step:.9g}",
+        f'.include "{BENCHES / "model.cir"}"', f".param {values}", ".options interp",
+        ".control", f"save {' '.join(vectors)}", f"tran {step:.9g} {stop:.9g} 0 {max_step:.9g}",
         "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(vectors)}", ".endc"])
     return folder / f"{name}.txt"
 
@@ -96,7 +95,7 @@ def ramp(params, vdd, folder, name, low, high):
     columns = ("v(t)", "v(flag)", "v(warn)", "v(vdd)")
     path = model_deck(folder, name, params, vdd,
                       {"t_en1": 1 * US, "t_lo": low, "t_hi": high, "t_hold": RAMP_HOLD, "t_ramp": length},
-                      RAMP_HOLD + 2 * length, 1 * US, list(columns))
+                      RAMP_HOLD + 2 * length, 1 * US, list(columns), RAMP_MAX_STEP)
     table = fit.read_table(path, "time", columns)
     time = table["time"]
     top = RAMP_HOLD + length
@@ -107,13 +106,17 @@ def ramp(params, vdd, folder, name, low, high):
 
 
 def model_trips(params, vdd, folder):
-    """The model's {rise, fall, warn_rise, warn_fall}: FLAG and WARN against T on two ramps."""
+    """The model's {rise, fall, warn_rise, warn_fall}: FLAG and WARN against T on two ramps.
+
+    The first ramp runs from -40 to 140 C and back. Once tripped, WARN is held to the main
+    release, so WARN's own fall is taken as the transistors' is, in the cool state: the second
+    ramp turns halfway between the WARN rise and the rising trip.
+    """
     level = vdd / 2
     up, down = ramp(params, vdd, folder, "model_ramp", RAMP_LOW, RAMP_HIGH)
     trips = {"rise": ramp_trip(up["v(t)"], up["v(flag)"], level, True),
              "fall": ramp_trip(down["v(t)"], down["v(flag)"], level, False),
              "warn_rise": ramp_trip(up["v(t)"], up["v(warn)"], level, True, "WARN")}
-    # Once tripped, WARN is held to the main release: this leg must give exactly that.
     release = ramp_trip(down["v(t)"], down["v(warn)"], level, False, "WARN")
     if abs(release - trips["fall"]) > 0.05:
         raise BenchError(f"the model's WARN fell at {release:.3f} C after the trip, not with FLAG at {trips['fall']:.3f} C")

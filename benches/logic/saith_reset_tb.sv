@@ -1,9 +1,4 @@
 // Reset test of the SAITH sequencer: no output may be unknown once EN is driven low
-//
-// Icarus starts every flop, the clock gate's latch and every input unknown. From EN low on,
-// READY, FLAG and WARN are sampled every 50 ns and after each change; HYST and WHYST, which
-// equal TFORCE until READY, from TFORCE low on. A glitching SoC (every input unknown) is not
-// sampled until EN is low again.
 `timescale 1ns / 1ps
 
 module saith_reset_tb;
@@ -17,7 +12,9 @@ module saith_reset_tb;
     wire WHYST = dut.whyst;
 
     int samples = 0, unknowns = 0;
-    bit watch_rf = 1'b0, watch_h = 1'b0;  // READY, FLAG and WARN; HYST and WHYST
+    // READY, FLAG and WARN are watched from EN low on. HYST and WHYST equal TFORCE until READY,
+    // so they are watched from TFORCE low on.
+    bit watch_rf = 1'b0, watch_h = 1'b0;
 
     function automatic bit known(input logic v);
         return v === 1'b0 || v === 1'b1;
