@@ -3,7 +3,7 @@
 // T_K = V(T) + 273.15
 // V_D   = V_G0 - (V_G0 - V_D0) T_K/T0 - (eta - 1) V_T ln(T_K/T0)
 // V_W   = V_D - V_T ln(N_W),  ln N_W = ln n_wc + (ln n_wh - ln n_wc) w
-// VA    = VBG + V_BO
+// VA    = VBG + v_bor + (v_bof - v_bor) x
 // TAP   = VA (k_c + (k_h - k_c) x)
 // y     = tanh((TAP - V_D - V_os)/V_w),   V_os = v_osr + (v_osf - v_osr) x
 // y_w   = tanh((TAP - V_W - V_osw)/V_w),  V_osw = v_oswr + (v_oswf - v_oswr) w
@@ -35,7 +35,8 @@ module saith(VDD, VSS, EN, VBG, T, TFORCE, FLAG, READY, WARN);
     // divider, buffer, comparators
     parameter real kc = 0.42 from (0:1);
     parameter real kh = 0.48 from (0:1);
-    parameter real vbo = 0.0;
+    parameter real vbor = 0.0;
+    parameter real vbof = 0.0;
     parameter real vosr = 0.0;
     parameter real vosf = 0.0;
     parameter real voswr = 0.0;
@@ -70,7 +71,7 @@ module saith(VDD, VSS, EN, VBG, T, TFORCE, FLAG, READY, WARN);
         vwarn = vd - vt * (ln(nwc) + (ln(nwh) - ln(nwc)) * V(w));
 
         // buffer, divider, comparators
-        va = V(VBG, VSS) + vbo;
+        va = V(VBG, VSS) + vbor + (vbof - vbor) * V(x);
         tap = va * (kc + (kh - kc) * V(x));
         vos = vosr + (vosf - vosr) * V(x);
         vosw = voswr + (voswf - voswr) * V(w);

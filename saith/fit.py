@@ -137,7 +137,8 @@ class Parameters:
     vosr: float
     vosf: float
     vw: float
-    vbo: float
+    vbor: float
+    vbof: float
     nwc: float = 2.25
     nwh: float = 3.0
     voswr: float = 0.0
@@ -149,7 +150,7 @@ class Parameters:
     def model_card(self, name="saith_fit"):
         """A .model card for the compiled model (module saith)."""
         values = {key: getattr(self, key) for key in
-                  ("vg0", "vd0", "eta", "t0", "nwc", "nwh", "kc", "kh", "vosr", "vosf", "voswr", "voswf", "vw", "vbo")}
+                  ("vg0", "vd0", "eta", "t0", "nwc", "nwh", "kc", "kh", "vosr", "vosf", "voswr", "voswf", "vw", "vbor", "vbof")}
         return f".model {name} saith " + " ".join(f"{key}={value:.9g}" for key, value in values.items())
 
     def figures(self):
@@ -158,7 +159,7 @@ class Parameters:
                 "nw_cool": self.nwc, "nw_held": self.nwh,
                 "vos_rise_mv": 1e3 * self.vosr, "vos_fall_mv": 1e3 * self.vosf,
                 "vos_warn_rise_mv": 1e3 * self.voswr, "vos_warn_fall_mv": 1e3 * self.voswf,
-                "vw_mv": 1e3 * self.vw, "vbo_mv": 1e3 * self.vbo, "vd_law_err_mv": 1e3 * self.law_error}
+                "vw_mv": 1e3 * self.vw, "vbo_rise_mv": 1e3 * self.vbor, "vbo_fall_mv": 1e3 * self.vbof, "vd_law_err_mv": 1e3 * self.law_error}
 
 
 def at_temperature(table, temp_c, column, path):
@@ -194,7 +195,8 @@ def fit(folder):
     """The model's Parameters from the block records in folder.
 
     afe/afe_STATE.txt is saith_afe over temperature with HYST and WHYST forced (cold: both open;
-    hot: HYST closed; held: WHYST closed). NAME/cmp_VA_SWEEP.txt is one comparator's input swept
+    hot: HYST closed; held: WHYST closed), which gives the diode law, N_W in each WHYST state and
+    the buffer's offset in each HYST state. NAME/cmp_VA_SWEEP.txt is one comparator's input swept
     upward at VA = 1.15 (lo) and 1.25 V (hi), coarse, medium and fine, at one trip's temperature:
     cold and hot hold the main comparator at the rising trip and the release, wrise and wfall the
     WARN comparator at its rise and fall.
@@ -222,15 +224,13 @@ def fit(folder):
     held, held_path = afe["held"]
     nwh = ratio(held, WARN_FALL, held_path)
 
-    # buffer
-    offsets = []
+    # buffer, in each HYST state at its trip (the divider loads it differently)
+    buffer = {}
     for state, temp in (("cold", COLD_TRIP), ("hot", HOT_TRIP)):
         table, path = afe[state]
-        offsets.append(at_temperature(table, temp, VA, path) - at_temperature(table, temp, VBG_NODE, path))
-    vbo = float(np.mean(offsets))
-    if abs(vbo) > 0.05:
-        raise FitError(f"{folder / 'afe'}: buffer offset {1e3 * vbo:.1f} mV; VA does not follow VBG")
-    va = VBG + vbo
+        buffer[state] = at_temperature(table, temp, VA, path) - at_temperature(table, temp, VBG_NODE, path)
+        if abs(buffer[state]) > 0.05:
+            raise FitError(f"{path}: buffer offset {1e3 * buffer[state]:.1f} mV; VA does not follow VBG")
 
     # comparators, each at its own trip
     decisions = {name: comparator(folder, name) for name in ("cold", "hot", "wrise", "wfall")}
@@ -242,8 +242,12 @@ def fit(folder):
         k, _ = divider(*decisions[name])
         if abs(k - kc) > 0.01:
             raise FitError(f"{folder / name}: the WARN comparator's tap ratio {k:.4f} is not the cold tap's {kc:.4f}")
-    offsets = {name: (kh if name == "hot" else kc) * va - threshold(*decisions[name], va) for name in decisions}
+    # WARN trips in the cool state, on the cold state's VA
+    offsets = {}
+    for name in decisions:
+        k, va = (kh, VBG + buffer["hot"]) if name == "hot" else (kc, VBG + buffer["cold"])
+        offsets[name] = k * va - threshold(*decisions[name], va)
     vw = max(found.vw for pair in decisions.values() for found in pair)
     return Parameters(vg0=vg0, vd0=vd0, eta=eta, kc=kc, kh=kh, vosr=offsets["cold"], vosf=offsets["hot"],
-                      vw=vw, vbo=vbo, nwc=nwc, nwh=nwh, voswr=offsets["wrise"], voswf=offsets["wfall"],
-                      law_error=law_error)
+                      vw=vw, vbor=buffer["cold"], vbof=buffer["hot"], nwc=nwc, nwh=nwh, voswr=offsets["wrise"],
+                      voswf=offsets["wfall"], law_error=law_error)

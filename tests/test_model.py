@@ -19,8 +19,8 @@ VDD = 1.8
 # a little from the tap's, so its offset must be taken at the bench's VA.
 TRUTH = dict(vg0=1.13, vd0=0.553, eta=4.6, kc=0.431, kh=0.492, vosr=1.1e-3, vosf=0.5e-3, vw=40e-6,
              nwc=2.31, nwh=2.94, kw=0.433, voswr=-0.8e-3, voswf=-0.3e-3)
-VA_OFFSET = {"cold": 0.5e-3, "hot": 0.3e-3, "held": 0.7e-3}   # VA - VBG at the trips: mean of the first two 0.4 mV
-VA0 = 1.2 + 0.4e-3
+VA_OFFSET = {"cold": 0.5e-3, "hot": 0.3e-3, "held": 0.7e-3}   # VA - VBG at each state's trip
+VA_COLD, VA_HOT = 1.2 + VA_OFFSET["cold"], 1.2 + VA_OFFSET["hot"]
 
 
 def write(path, names, columns):
@@ -107,22 +107,25 @@ def test_fit_recovers_known_parameters(good):
     assert found.nwh == pytest.approx(TRUTH["nwh"], rel=1e-6)
     assert found.vosr == pytest.approx(TRUTH["vosr"], abs=5e-6)
     assert found.vosf == pytest.approx(TRUTH["vosf"], abs=5e-6)
-    # the WARN comparator's ratio is not the tap's: its offset at VA0 takes up the difference
-    shift = (TRUTH["kc"] - TRUTH["kw"]) * VA0
+    # the WARN comparator's ratio is not the tap's: its offset at the cold state's VA takes up the difference
+    shift = (TRUTH["kc"] - TRUTH["kw"]) * VA_COLD
     assert found.voswr == pytest.approx(TRUTH["voswr"] + shift, abs=5e-6)
     assert found.voswf == pytest.approx(TRUTH["voswf"] + shift, abs=5e-6)
     assert found.vw == pytest.approx(TRUTH["vw"], rel=0.02)
-    assert found.vbo == pytest.approx(0.4e-3, abs=1e-9)
+    assert found.vbor == pytest.approx(VA_OFFSET["cold"], abs=1e-9)
+    assert found.vbof == pytest.approx(VA_OFFSET["hot"], abs=1e-9)
     assert found.law_error < 1e-9
 
 
 def test_fitted_thresholds_meet_the_records(good):
-    """Each comparator's threshold in the model lands where its record puts it, at the bench's VA."""
+    """Each comparator's threshold in the model lands where its record puts it, at that trip's VA."""
     found = fit.fit(good)
-    model_side = {"cold": found.kc * VA0 - found.vosr, "hot": found.kh * VA0 - found.vosf,
-                  "wrise": found.kc * VA0 - found.voswr, "wfall": found.kc * VA0 - found.voswf}
+    va_cold, va_hot = 1.2 + found.vbor, 1.2 + found.vbof
+    model_side = {"cold": found.kc * va_cold - found.vosr, "hot": found.kh * va_hot - found.vosf,
+                  "wrise": found.kc * va_cold - found.voswr, "wfall": found.kc * va_cold - found.voswf}
+    truth_va = {"cold": VA_COLD, "hot": VA_HOT, "wrise": VA_COLD, "wfall": VA_COLD}
     for state, (k, vos) in comparators(TRUTH).items():
-        assert model_side[state] == pytest.approx(k * VA0 - vos, abs=5e-6), state
+        assert model_side[state] == pytest.approx(k * truth_va[state] - vos, abs=5e-6), state
 
 
 def test_ratio_taken_at_the_warn_trips(tmp_path):
@@ -146,7 +149,8 @@ def test_figures_carry_units_and_signs(good):
     figures = fit.fit(good).figures()
     assert figures["vos_rise_mv"] == pytest.approx(1.1, abs=5e-3)
     assert figures["vos_fall_mv"] == pytest.approx(0.5, abs=5e-3)
-    assert figures["vbo_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["vbo_rise_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["vbo_fall_mv"] == pytest.approx(0.3, abs=1e-6)
     assert figures["vw_mv"] == pytest.approx(0.04, rel=0.02)
     assert figures["nw_cool"] < figures["nw_held"]
     assert figures["kc"] < figures["kh"]
@@ -160,7 +164,7 @@ def test_model_card_names_the_models_parameters(good):
     names = re.findall(r"(\w+)=", card)
     assert names and set(names) <= declared
     assert set(names) == {"vg0", "vd0", "eta", "t0", "nwc", "nwh", "kc", "kh", "vosr", "vosf", "voswr", "voswf",
-                          "vw", "vbo"}
+                          "vw", "vbor", "vbof"}
 
 
 # ---- refused records ------------------------------------------------------------------------
@@ -244,10 +248,10 @@ def test_bench_outside_signoff_says_so(monkeypatch, capsys):
 
 # ---- the compiled model ---------------------------------------------------------------------
 
-def law_trip(params, k, vos, ratio=1.0):
-    """Where the model's own law trips: V_D(T) - V_T ln(ratio) = k (1.2 + V_BO) - vos, by bisection."""
+def law_trip(params, k, vbo, vos, ratio=1.0):
+    """Where the model's own law trips: V_D(T) - V_T ln(ratio) = k (1.2 + vbo) - vos, by bisection."""
     low, high = -40.0, 140.0
-    threshold = k * (1.2 + params.vbo) - vos
+    threshold = k * (1.2 + vbo) - vos
     for _ in range(60):
         middle = (low + high) / 2
         vt = fit.K_OVER_Q * (middle + fit.CELSIUS0)
@@ -265,13 +269,13 @@ def test_compiled_model_trips_where_its_law_does(tmp_path, monkeypatch):
                    stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     monkeypatch.setattr(model, "OSDI", osdi)
     params = fit.Parameters(vg0=1.10, vd0=0.555, eta=6.0, kc=0.43, kh=0.493, vosr=-0.7e-3, vosf=0.4e-3, vw=5e-6,
-                            vbo=0.4e-3, nwc=2.2, nwh=3.1, voswr=0.9e-3, voswf=-0.5e-3)
+                            vbor=0.6e-3, vbof=0.2e-3, nwc=2.2, nwh=3.1, voswr=0.9e-3, voswf=-0.5e-3)
     folder = model.folder_for(tmp_path, "model", osdi=True)
     trips = model.model_trips(params, VDD, folder)
-    assert trips["rise"] == pytest.approx(law_trip(params, params.kc, params.vosr), abs=0.03)
-    assert trips["fall"] == pytest.approx(law_trip(params, params.kh, params.vosf), abs=0.03)
-    assert trips["warn_rise"] == pytest.approx(law_trip(params, params.kc, params.voswr, params.nwc), abs=0.03)
-    assert trips["warn_fall"] == pytest.approx(law_trip(params, params.kc, params.voswf, params.nwh), abs=0.03)
+    assert trips["rise"] == pytest.approx(law_trip(params, params.kc, params.vbor, params.vosr), abs=0.03)
+    assert trips["fall"] == pytest.approx(law_trip(params, params.kh, params.vbof, params.vosf), abs=0.03)
+    assert trips["warn_rise"] == pytest.approx(law_trip(params, params.kc, params.vbor, params.voswr, params.nwc), abs=0.03)
+    assert trips["warn_fall"] == pytest.approx(law_trip(params, params.kc, params.vbor, params.voswf, params.nwh), abs=0.03)
     results = model.model_cases(params, VDD, folder, trips["rise"], trips["fall"])
     assert {name: count for name, (count, _) in results.items()} == dict.fromkeys(
         ("cool", "hot", "cold_end", "hot_end", "keep", "drop"), 0)
