@@ -5,10 +5,10 @@
 * die at 130 C, past the trip.
 .param vdd=1.8 t_amb=50 r_th=50 c_th=4m p_pa=1.6 backoff=0
 
-* the tt fit on the schematics (signoff sim signoff/saith.toml model --corner tt --schematic, 2026-12-25)
-.model saith_tt saith vg0=1.10257232 vd0=0.554906833 eta=6.07766295 t0=368.15 nwc=2.27743529
-+ nwh=3.04334863 kc=0.429700046 kh=0.493299999 vosr=-0.000694947914 vosf=-0.000985000915
-+ voswr=-0.000699981514 voswf=-0.0006999818 vw=5.00494942e-06 vbo=0.000358807
+* the tt fit on the extracted leaves (signoff sim signoff/saith.toml model --corner tt, 2026-12-25)
+.model saith_tt saith vg0=1.10257325 vd0=0.554904433 eta=6.07760541 t0=368.15 nwc=2.27743525
++ nwh=3.04334744 kc=0.4298 kh=0.493300003 vosr=-0.000490000058 vosf=-0.000944996935
++ voswr=-0.00049949414 voswf=-0.000500000001 vw=5.0004212e-06 vbor=0.0005777116 vbof=0.0001432829
 
 Vdd vdd 0 {vdd}
 * EN rises 10 us in, once the bandgap is valid

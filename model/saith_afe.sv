@@ -2,23 +2,24 @@
 `timescale 1ns / 1ps
 
 module saith_afe #(
-    // The tt fit, from the model bench on the schematics (the layouts lagged WARN's ports):
-    // signoff sim signoff/saith.toml model --corner tt --schematic, 2026-12-25. Its model trips
-    // 114.82 C rising, 75.03 C falling, WARN 101.14 C rising and 96.52 C falling; the
-    // transistors' 114.79, 75.09, 101.13 and 96.51 C. T_SETTLE_US is the wake budget's 7.5 us.
-    parameter real V_G0        = 1.10257,    // V
-    parameter real V_D0        = 0.554907,   // V, V_D at T0
+    // The tt fit, from the model bench on the extracted leaves: signoff sim signoff/saith.toml
+    // model --corner tt, 2026-12-25. Its model trips 114.81 C rising, 75.06 C falling, WARN
+    // 101.14 C rising and 96.53 C falling; the transistors' 114.83, 75.09, 101.17 and 96.55 C.
+    // T_SETTLE_US is the wake budget's 7.5 us.
+    parameter real V_G0        = 1.102573,   // V
+    parameter real V_D0        = 0.554904,   // V, V_D at T0
     parameter real T0          = 368.15,     // K
-    parameter real ETA         = 6.07766,
-    parameter real K_C         = 0.429700,   // tap ratio, switch open
+    parameter real ETA         = 6.077605,
+    parameter real K_C         = 0.429800,   // tap ratio, switch open
     parameter real K_H         = 0.493300,   // tap ratio, switch closed
-    parameter real V_BUF_OS    = 0.358807e-3, // V, VA - VBG
-    parameter real V_OS_RISE   = -0.694948e-3, // V, main comparator on the cold tap
-    parameter real V_OS_FALL   = -0.985001e-3, // V, main comparator on the hot tap
-    parameter real N_W_COOL    = 2.27744,    // I_D/I_W, WHYST low
-    parameter real N_W_HELD    = 3.04335,    // I_D/I_W, WHYST high
-    parameter real V_OS_WRISE  = -0.699982e-3, // V, WARN comparator, WHYST low
-    parameter real V_OS_WFALL  = -0.699982e-3, // V, WARN comparator, WHYST high
+    parameter real V_BUF_RISE  = 0.577712e-3, // V, VA - VBG, switch open
+    parameter real V_BUF_FALL  = 0.143283e-3, // V, VA - VBG, switch closed
+    parameter real V_OS_RISE   = -0.490000e-3, // V, main comparator on the cold tap
+    parameter real V_OS_FALL   = -0.944997e-3, // V, main comparator on the hot tap
+    parameter real N_W_COOL    = 2.277435,   // I_D/I_W, WHYST low
+    parameter real N_W_HELD    = 3.043347,   // I_D/I_W, WHYST high
+    parameter real V_OS_WRISE  = -0.499494e-3, // V, WARN comparator, WHYST low
+    parameter real V_OS_WFALL  = -0.500000e-3, // V, WARN comparator, WHYST high
     parameter real T_SETTLE_US = 7.5         // us, EN rising to valid TRIP and WTRIP
 ) (
     input  logic en,
@@ -48,7 +49,7 @@ module saith_afe #(
     logic    en_was;
     bit      settle_tick;
 
-    real  tk, va, vd, vw_cool, vw_held, tap_c, tap_h;
+    real  tk, vd, vw_cool, vw_held, tap_c, tap_h;
     logic settled, trip_c, trip_h, wtrip_c, wtrip_h;
 
     always @(en, vbg, t_c, hyst, whyst, settle_tick) begin
@@ -60,12 +61,11 @@ module saith_afe #(
         settled = (en === 1'b1) && ($realtime - t_up >= T_SETTLE_US * 1000.0 - 1.0e-3);
 
         tk      = t_c + 273.15;
-        va      = vbg + V_BUF_OS;
         vd      = v_d(tk);
         vw_cool = vd - K_OVER_Q * tk * $ln(N_W_COOL);
         vw_held = vd - K_OVER_Q * tk * $ln(N_W_HELD);
-        tap_c   = va * K_C;
-        tap_h   = va * K_H;
+        tap_c   = (vbg + V_BUF_RISE) * K_C;
+        tap_h   = (vbg + V_BUF_FALL) * K_H;
 
         // TRIP = V_D < TAP, WTRIP = V_W < TAP, each less its own offset
         trip_c     = vd < tap_c - V_OS_RISE;
