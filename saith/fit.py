@@ -170,6 +170,14 @@ def at_temperature(table, temp_c, column, path):
     return float(table[column][hits[0]])
 
 
+def interpolated(table, temp_c, path):
+    """VA - VBG at temp_c, interpolated between the swept temperatures."""
+    temps = table["temp-sweep"]
+    if not temps[0] <= temp_c <= temps[-1]:
+        raise FitError(f"{path}: the sweep ({temps[0]:g} to {temps[-1]:g} C) misses {temp_c:g} C")
+    return float(np.interp(temp_c, temps, table[VA] - table[VBG_NODE]))
+
+
 def ratio(table, temp_c, path):
     """N_W = exp((V_D - V_W)/V_T) at temp_c, interpolated between the swept temperatures."""
     temps = table["temp-sweep"]
@@ -242,11 +250,15 @@ def fit(folder):
         k, _ = divider(*decisions[name])
         if abs(k - kc) > 0.01:
             raise FitError(f"{folder / name}: the WARN comparator's tap ratio {k:.4f} is not the cold tap's {kc:.4f}")
-    # WARN trips in the cool state, on the cold state's VA
+    # Each offset is referred to the model's VA in its HYST state, and taken at the VA that the
+    # circuit has at that trip. The WARN trips lie in the cool state, below the rising trip, where
+    # VA is a little lower than at the trip.
+    true_va = {"cold": buffer["cold"], "hot": buffer["hot"],
+               "wrise": interpolated(cold, WARN_RISE, cold_path), "wfall": interpolated(held, WARN_FALL, held_path)}
     offsets = {}
     for name in decisions:
         k, va = (kh, VBG + buffer["hot"]) if name == "hot" else (kc, VBG + buffer["cold"])
-        offsets[name] = k * va - threshold(*decisions[name], va)
+        offsets[name] = k * va - threshold(*decisions[name], VBG + true_va[name])
     vw = max(found.vw for pair in decisions.values() for found in pair)
     return Parameters(vg0=vg0, vd0=vd0, eta=eta, kc=kc, kh=kh, vosr=offsets["cold"], vosf=offsets["hot"],
                       vw=vw, vbor=buffer["cold"], vbof=buffer["hot"], nwc=nwc, nwh=nwh, voswr=offsets["wrise"],

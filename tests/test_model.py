@@ -21,6 +21,10 @@ TRUTH = dict(vg0=1.13, vd0=0.553, eta=4.6, kc=0.431, kh=0.492, vosr=1.1e-3, vosf
              nwc=2.31, nwh=2.94, kw=0.433, voswr=-0.8e-3, voswf=-0.3e-3)
 VA_OFFSET = {"cold": 0.5e-3, "hot": 0.3e-3, "held": 0.7e-3}   # VA - VBG at each state's trip
 VA_COLD, VA_HOT = 1.2 + VA_OFFSET["cold"], 1.2 + VA_OFFSET["hot"]
+VA_DRIFT = 2e-6                                               # V/C, VA - VBG against temperature
+# VA at the WARN trips, which lie in the cool state (the cold and held records)
+VA_WRISE = VA_COLD + VA_DRIFT * (fit.WARN_RISE - fit.COLD_TRIP)
+VA_WFALL = 1.2 + VA_OFFSET["held"]
 
 
 def write(path, names, columns):
@@ -47,7 +51,7 @@ def records(folder, truth=TRUTH):
     vt = fit.K_OVER_Q * (temps + fit.CELSIUS0)
     for state in ("cold", "hot", "held"):
         trip_temp = {"cold": fit.COLD_TRIP, "hot": fit.HOT_TRIP, "held": fit.WARN_FALL}[state]
-        va = 1.2 + VA_OFFSET[state] + 2e-6 * (temps - trip_temp)
+        va = 1.2 + VA_OFFSET[state] + VA_DRIFT * (temps - trip_temp)
         vw = vd - vt * np.log(truth["nwh"] if state == "held" else truth["nwc"])
         write(folder / "afe" / f"afe_{state}.txt",
               ["temp-sweep", "v(xleg.xdut.i_d)", "v(xleg.xdut.i_w)", "v(xleg.xdut.va)", "v(xleg.vbg)", "v(vdd)"],
@@ -107,10 +111,10 @@ def test_fit_recovers_known_parameters(good):
     assert found.nwh == pytest.approx(TRUTH["nwh"], rel=1e-6)
     assert found.vosr == pytest.approx(TRUTH["vosr"], abs=5e-6)
     assert found.vosf == pytest.approx(TRUTH["vosf"], abs=5e-6)
-    # the WARN comparator's ratio is not the tap's: its offset at the cold state's VA takes up the difference
-    shift = (TRUTH["kc"] - TRUTH["kw"]) * VA_COLD
-    assert found.voswr == pytest.approx(TRUTH["voswr"] + shift, abs=5e-6)
-    assert found.voswf == pytest.approx(TRUTH["voswf"] + shift, abs=5e-6)
+    # The WARN comparator's ratio is not the tap's, and VA at its trips is not VA at the rising
+    # trip: its offsets, referred to the model's cool-state VA, take up both.
+    assert found.voswr == pytest.approx(TRUTH["kc"] * VA_COLD - (TRUTH["kw"] * VA_WRISE - TRUTH["voswr"]), abs=5e-6)
+    assert found.voswf == pytest.approx(TRUTH["kc"] * VA_COLD - (TRUTH["kw"] * VA_WFALL - TRUTH["voswf"]), abs=5e-6)
     assert found.vw == pytest.approx(TRUTH["vw"], rel=0.02)
     assert found.vbor == pytest.approx(VA_OFFSET["cold"], abs=1e-9)
     assert found.vbof == pytest.approx(VA_OFFSET["hot"], abs=1e-9)
@@ -118,12 +122,12 @@ def test_fit_recovers_known_parameters(good):
 
 
 def test_fitted_thresholds_meet_the_records(good):
-    """Each comparator's threshold in the model lands where its record puts it, at that trip's VA."""
+    """Each comparator's threshold in the model lands where its record puts it at the circuit's VA there."""
     found = fit.fit(good)
     va_cold, va_hot = 1.2 + found.vbor, 1.2 + found.vbof
     model_side = {"cold": found.kc * va_cold - found.vosr, "hot": found.kh * va_hot - found.vosf,
                   "wrise": found.kc * va_cold - found.voswr, "wfall": found.kc * va_cold - found.voswf}
-    truth_va = {"cold": VA_COLD, "hot": VA_HOT, "wrise": VA_COLD, "wfall": VA_COLD}
+    truth_va = {"cold": VA_COLD, "hot": VA_HOT, "wrise": VA_WRISE, "wfall": VA_WFALL}
     for state, (k, vos) in comparators(TRUTH).items():
         assert model_side[state] == pytest.approx(k * truth_va[state] - vos, abs=5e-6), state
 
