@@ -8,7 +8,7 @@
 * the tt fit on the extracted leaves (signoff sim signoff/saith.toml model --corner tt, 2026-12-25)
 .model saith_tt saith vg0=1.10257325 vd0=0.554904433 eta=6.07760541 t0=368.15 nwc=2.27743525
 + nwh=3.04334744 kc=0.4298 kh=0.493300003 vosr=-0.000490000058 vosf=-0.000944996935
-+ voswr=-0.00049949414 voswf=-0.000500000001 vw=5.0004212e-06 vbor=0.0005777116 vbof=0.0001432829
++ voswr=-0.000458221716 voswf=-0.000447721037 vw=5.0004212e-06 vbor=0.0005777116 vbof=0.0001432829
 
 Vdd vdd 0 {vdd}
 * EN rises 10 us in, once the bandgap is valid

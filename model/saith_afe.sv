@@ -3,8 +3,8 @@
 
 module saith_afe #(
     // The tt fit, from the model bench on the extracted leaves: signoff sim signoff/saith.toml
-    // model --corner tt, 2026-12-25. Its model trips 114.81 C rising, 75.06 C falling, WARN
-    // 101.14 C rising and 96.53 C falling; the transistors' 114.83, 75.09, 101.17 and 96.55 C.
+    // model --corner tt, 2026-12-25. Its model trips 114.81 C rising, 75.08 C falling, WARN
+    // 101.16 C rising and 96.54 C falling; the transistors' 114.83, 75.09, 101.17 and 96.55 C.
     // T_SETTLE_US is the wake budget's 7.5 us.
     parameter real V_G0        = 1.102573,   // V
     parameter real V_D0        = 0.554904,   // V, V_D at T0
@@ -18,8 +18,8 @@ module saith_afe #(
     parameter real V_OS_FALL   = -0.944997e-3, // V, main comparator on the hot tap
     parameter real N_W_COOL    = 2.277435,   // I_D/I_W, WHYST low
     parameter real N_W_HELD    = 3.043347,   // I_D/I_W, WHYST high
-    parameter real V_OS_WRISE  = -0.499494e-3, // V, WARN comparator, WHYST low
-    parameter real V_OS_WFALL  = -0.500000e-3, // V, WARN comparator, WHYST high
+    parameter real V_OS_WRISE  = -0.458222e-3, // V, WARN comparator, WHYST low
+    parameter real V_OS_WFALL  = -0.447721e-3, // V, WARN comparator, WHYST high
     parameter real T_SETTLE_US = 7.5         // us, EN rising to valid TRIP and WTRIP
 ) (
     input  logic en,
