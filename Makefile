@@ -217,10 +217,11 @@ study-res: all
 study-cross: all
 	signoff sim study/crossings.toml trip pm startup wake -j 3
 
-# The model against the transistors at each crossing, three runs at a time, once; STUDY_FLAGS
-# passes --schematic while a drawn layout lags its schematic.
+# The model against the transistors at each crossing, three runs at a time, once. The model bench
+# needs the leaves and the compiled model only. STUDY_FLAGS passes --schematic while a drawn
+# layout lags its schematic.
 STUDY_FLAGS ?=
-study-model: all
+study-model: cells $(LAYOUT_GDS) build/model/saith.osdi
 	signoff sim study/crossings.toml model -j 3 --out build/study-model $(STUDY_FLAGS)
 
 clean:
