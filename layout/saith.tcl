@@ -375,7 +375,7 @@ load saith
 select top cell
 lassign [box values] mx1 my1 mx2 my2
 gds write saith.gds
-lef write saith -hide
+
 # no metal5 anywhere: scan the written GDS for layer 72 and via4 (71/44)
 proc gds_layers {file} {
     set f [open $file rb]; set data [read $f]; close $f
@@ -409,4 +409,13 @@ if {$nviol > 0} {
     for {set i 1} {$i <= $nviol} {incr i} { feedback find $i; puts "saith: antenna violation at [box values]" }
     error "saith: antenna violations"
 }
+
+# LEF, with metal4 obstructed over the whole macro
+# lef write -hide leaves metal4 open between the stripes, and obsm4 is a locked type in the
+# kit's tech file. It is painted last because it replaces the metal4 under it: the GDS and the
+# antenna check must see the layout without it.
+tech unlock obsm4
+select top cell
+paint obsm4
+lef write saith -hide
 quit -noprompt
