@@ -1,38 +1,4 @@
-# saith: the SAITH macro's top level (SAITH architecture, section 10): the reference
-# (saith_bias), the buffer (saith_buf), the core (saith_core) and the sequencer (saith_seq, the
-# OpenROAD flow's layout) placed as one hard macro, with the top-level nets as straight
-# segments, a substrate tap ring round the analog part, metal4 supply stripes and the pins.
-# Run by make in build/layout/macro:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/saith.tcl
-# Reads the four built GDS, writes saith.gds and saith.lef there, prints the macro's size and
-# area and the antenna check's result; fails on any metal5 or antenna violation.
-# Ports, in the order of spice/saith.spice: VDD VSS EN CLK VBG TFORCE FLAG READY.
-#
-# Floorplan (y up; 211.6 x 126.4 um as built):
-#
-#    +------------------------------------------------------ VDD bus (metal3) ------------+
-#    | +------------------------------------------------ tap ring (VSS) ---+               |
-#    | |                            +- saith_bias (90h) --+               |               |
-#    | |   I_BN over the divider ===|=+                   |               |               |
-# VBG==|=+ saith_buf +  +- saith_core |                   |               |               |
-#  EN==|=| (90h),    |  | divider     |  pins below: I_D I_BN EN I_BP   |               |
-#    | | | EN VBG    |  |          I_D, I_BN, VSS wires (channel)  EN   |               |
-#    | | | I_BN on   |  |          pnp +--------------------------+ spine| +- saith_seq -+
-#    | | | top       |  |              | comparator        TRIP ==|==+===|=| trip    clk |= CLK
-#    | | | VA, VFB   |  |              |                   EN =====|==+===|=| en   tforce |= TFORCE
-#    | | +== VA =====+==+----- HYST pin ------------------------------+   |=| hyst   flag |= FLAG
-#    | | EN antenna diode ============ EN bus (metal3) ================+  | |      ready |= READY
-#    | +------------------------------------|-----------------------------+ +-------------+
-#    +================================ HYST (metal3, outside the ring) ======+
-#
-# The sequencer is at the far side from the pnp and the comparator's inputs (the core's
-# middle), outside the ring; TAP stays in the core. The reference sits over the comparator:
-# its I_D pin is 20 um from the core's I_D (the pnp's emitter, V_D), so that wire is short,
-# runs between two VSS wires (metal3) and crosses no digital net; I_BP drops straight onto the
-# comparator. VA, I_BN and I_BP never meet CLK, FLAG, READY or HYST. Supplies: metal4 stripes
-# on the sequencer's strap positions (27.14 um a net), none over the buffer's MIM capacitor;
-# VSS stripes drop onto the core's rail and the ring, VDD stripes onto the comparator's rail,
-# the VDD bus and the reference's and buffer's rails. No metal5.
+# SAITH macro: the four blocks placed and wired as one hard macro, its GDS and LEF
 
 source [file join [file dirname [info script]] draw.tcl]
 set build [file normalize [file join [file dirname [info script]] .. build]]
