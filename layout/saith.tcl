@@ -37,8 +37,8 @@ proc pinxy {cell name} {
     return [list [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
 }
 
-# Placement: cell placed with orientation o (0, or 90h: the mirror in the 135-degree line,
-# x' = -y, y' = -x) and its box's lower-left corner at (px, py); ::pl(name) holds all that.
+# Placement: cell placed with orientation o (0; 90h, the mirror in the 135-degree line,
+# x' = -y, y' = -x; or 180) and its box's lower-left corner at (px, py); ::pl(name) holds all that.
 proc placed {cell inst o px py} {
     set b [bbox $cell]
     at $px $py $px $py
@@ -50,8 +50,12 @@ proc placed {cell inst o px py} {
 proc xf {inst x y} {
     lassign $::pl($inst) cell o px py b
     lassign $b llx lly urx ury
-    if {$o eq "0"} { return [list [expr {$px + $x - $llx}] [expr {$py + $y - $lly}]] }
-    return [list [expr {$px + $ury - $y}] [expr {$py + $urx - $x}]]
+    switch -- $o {
+        0       { return [list [expr {$px + $x - $llx}] [expr {$py + $y - $lly}]] }
+        90h     { return [list [expr {$px + $ury - $y}] [expr {$py + $urx - $x}]] }
+        180     { return [list [expr {$px + $urx - $x}] [expr {$py + $ury - $y}]] }
+        default { error "saith: no transform for orientation $o" }
+    }
 }
 proc pin_at {inst name} { return [xf $inst {*}[pinxy [lindex $::pl($inst) 0] $name]] }
 
@@ -69,15 +73,14 @@ gds read $build/layout/saith_core.gds
 gds read $build/seq/saith_seq.gds
 load saith -force
 
-# ---- sizes (from the GDS) and the floorplan
+# ---- sizes (from the GDS)
 lassign [bbox saith_buf]  - - bufW bufH       ;# placed 90h: bufH wide, bufW high
-lassign [bbox saith_bias] - - biasW biasH     ;# placed 90h: biasH wide, biasW high
+lassign [bbox saith_bias] - - biasW biasH     ;# placed 180
 lassign [bbox saith_core] - - coreW coreH
 lassign [bbox saith_div]  - - divW -
-lassign [bbox saith_comp] - - compW compH
-set compX [expr {$coreW - $compW}]            ;# the comparator is the core's bottom right
-lassign [bbox saith_seq] - - seqW -            ;# the flow's die
+lassign [bbox saith_seq] - - seqW seqH        ;# the flow's die
 
+# ---- floorplan
 set ringW 0.6                                 ;# tap ring width
 set xRing 1.0; set yRing 2.2                  ;# ring's left and bottom sides
 set yHyst 1.0                                 ;# HYST, under the ring
@@ -88,49 +91,82 @@ set cx  [expr {$bx + $bufH + 2.0}]            ;# core
 set cy  [expr {$yEn + 1.1}]
 set by  [expr {$cy + 3.0}]                    ;# buffer above the VA line
 set xSpine [expr {$cx + $coreW + 1.5}]        ;# EN spine right of the core
-set xRingR [expr {$xSpine + 1.5}]             ;# ring's right side
-set xJogT [expr {$xRingR + $ringW + 0.8}]     ;# TRIP's and HYST's columns between ring and sequencer
-set xJogH [expr {$xJogT + 0.9}]
-set sx  [expr {$xJogH + 0.9}]                 ;# sequencer's die origin
+set xRingR [expr {$xSpine + 1.5}]             ;# ring's lower right side
+set xr2 [expr {$xRingR + $ringW}]
+
+# columns between the ring and the sequencer, left to right
+set xJogWT [expr {$xr2 + 0.8}]                ;# WTRIP
+set xJogT  [expr {$xJogWT + 0.9}]             ;# TRIP
+set xJogH  [expr {$xJogT + 0.9}]              ;# HYST
+set xJogWH [expr {$xJogH + 0.9}]              ;# WHYST
+set xJogE  [expr {$xJogWH + 0.9}]             ;# EN, on to the reference
+set sx  [expr {$xJogE + 0.9}]                 ;# sequencer's die origin
 set W   [expr {$sx + $seqW}]
 
-# channel between the comparator and the reference: I_BN (metal2) under the lower VSS wire,
-# I_D, the upper VSS wire (metal3), 0.8 um apart
-set yS2 [expr {$cy + $compH + 0.8}]
-set yD  [expr {$yS2 + 0.8}]
-set yS1 [expr {$yD + 0.8}]
-set b0  [expr {$yS1 + 0.8}]                   ;# reference's bottom
-
-# ---- place
+# ---- place the core and the sequencer
 placed saith_core xcore 0 $cx $cy
-set core_ibp [pin_at xcore I_BP]
-# the reference: its I_BP pin straight above the comparator's
-set ::pl(xbias) [list saith_bias 90h 0 0 [bbox saith_bias]]   ;# at the origin, to read its pin
-set x0 [expr {[lindex $core_ibp 0] - [lindex [pin_at xbias I_BP] 0]}]
-placed saith_bias xbias 90h $x0 $b0
-if {$x0 - ($cx + $divW) < 6.0} { error "saith: no room for I_BN between the divider and the reference" }
-placed saith_buf xbuf 90h $bx $by
-set seq_trip [pinxy saith_seq trip]
-set sy [expr {[lindex [pin_at xcore TRIP] 1] - [lindex $seq_trip 1]}]   ;# TRIP level
+lassign [pin_at xcore I_D] xID yPort
+lassign [pin_at xcore I_W] xIW
+set yPortTop [expr {$yPort + 0.2}]            ;# top of the WARN comparator's ports
+set sy [expr {[lindex [pin_at xcore TRIP] 1] - [lindex [pinxy saith_seq trip] 1]}]   ;# TRIP level
 placed saith_seq xseq 0 $sx $sy
+set ySeqTop [expr {$sy + $seqH}]
 
-set biasTop [expr {$b0 + $biasW}]
-set bufTop  [expr {$by + $bufW}]
-set yRingT  [expr {$biasTop + 3.0}]           ;# ring's top side
-set yVdd    [expr {$yRingT + $ringW + 1.0}]   ;# VDD bus
-set H       [expr {$yVdd + 1.0}]
+# V_D and V_W rise from the core's ports between VSS shields; left of them I_BN's column, right
+# of them the columns of I_BP2, I_BP, EN and WHYST, then the reference
+set xShL [expr {$xID - 0.9}]
+set xShM [expr {($xID + $xIW) / 2.0}]
+set xShR [expr {$xIW + 0.9}]
+set xBN  [expr {$xShL - 0.9}]
+set xBP2 [expr {$xShR + 0.95}]
+set xBP  [expr {$xBP2 + 0.8}]
+set xEnR [expr {$xBP + 0.8}]
+set xWhR [expr {$xEnR + 0.8}]
+set rx   [expr {$xWhR + 1.0}]                 ;# reference's left edge
 
-# ---- tap ring (VSS), metal1 0.8 wide over a 0.6 um p tap
+# channel over the WARN comparator: I_BP2 and I_BP (metal2), then the reference
+set yBP2 [expr {$yPortTop + 1.0}]
+set yBP  [expr {$yPortTop + 2.0}]
+set rb   [expr {$yPortTop + 3.0}]
+
+# The reference is turned 180 degrees: its pins face the core's ports, and I_D, the top one
+# of its three current pins, reaches the left port, so V_D and V_W do not cross.
+placed saith_bias xbias 180 $rx $rb
+set biasTop [expr {$rb + $biasH}]
+if {$rx < $cx + $divW + 3.0} { error "saith: the reference overlaps the divider" }
+if {$rx + $biasW > $W - 3.0} { error "saith: no room right of the reference" }
+placed saith_buf xbuf 90h $bx $by
+set bufTop [expr {$by + $bufW}]
+
+# EN and WHYST reach the reference round its right end and over its top, outside the analog
+# wiring: the runs over the sequencer, the columns right of the reference, the runs on top
+set yEnS  [expr {$ySeqTop + 1.0}]
+set yWhS  [expr {$ySeqTop + 1.9}]
+set yStep [expr {$ySeqTop + 3.0}]             ;# ring's step between sequencer and reference
+if {$yStep + $ringW + 1.0 > $rb} { error "saith: no room for the ring under the reference" }
+set xWhC [expr {$rx + $biasW + 1.2}]
+set xEnC [expr {$xWhC + 0.9}]
+set yWhT [expr {$biasTop + 1.0}]
+set yEnT [expr {$yWhT + 0.9}]
+set xRU  [expr {$xEnC + 1.0}]                 ;# ring's upper right side
+set xRU2 [expr {$xRU + $ringW}]
+if {$xRU2 > $W - 0.4} { error "saith: the ring's upper right side is off the macro" }
+set yRingT [expr {$yEnT + 1.0}]
+set yVdd   [expr {$yRingT + $ringW + 1.0}]    ;# VDD bus
+set H      [expr {$yVdd + 1.0}]
+
+# ---- tap ring (VSS), metal1 0.8 wide over a 0.6 um p tap; it steps up over the sequencer
 proc ring_side {x1 y1 x2 y2} {
     tap p $x1 $y1 $x2 $y2
     if {$x2 - $x1 > $y2 - $y1} { rect metal1 $x1 [expr {$y1-0.1}] $x2 [expr {$y2+0.1}] } \
     else { rect metal1 [expr {$x1-0.1}] $y1 [expr {$x2+0.1}] $y2 }
 }
-set xr2 [expr {$xRingR + $ringW}]
 ring_side $xRing $yRing $xr2 [expr {$yRing + $ringW}]
-ring_side $xRing $yRingT $xr2 [expr {$yRingT + $ringW}]
 ring_side $xRing $yRing [expr {$xRing + $ringW}] [expr {$yRingT + $ringW}]
-ring_side $xRingR $yRing $xr2 [expr {$yRingT + $ringW}]
+ring_side $xRing $yRingT $xRU2 [expr {$yRingT + $ringW}]
+ring_side $xRingR $yRing $xr2 [expr {$yStep + $ringW}]
+ring_side $xRingR $yStep $xRU2 [expr {$yStep + $ringW}]
+ring_side $xRU $yStep $xRU2 [expr {$yRingT + $ringW}]
 
 # nearest stripe of a net to x
 proc nearest {net x} {
@@ -141,6 +177,11 @@ proc nearest {net x} {
         }
     }
     return $best
+}
+# whether x keeps 1 um from every x in the list
+proc clear_of {x xs} {
+    foreach other $xs { if {abs($x - $other) < 1.0} { return 0 } }
+    return 1
 }
 
 # ---- supply stripes (metal4, 1.6 wide) on the sequencer's straps' x grid
@@ -153,41 +194,36 @@ foreach {net x} [list VSS $xSS VDD $xSD] {
         set x [expr {$x - 27.14}]
     }
 }
-set yTopC [expr {$cy + $coreH + 1.2}]         ;# I_BN's run over the divider
+
+# where the stripes drop onto the cells: the comparators' rails (clear of the core's own straps
+# and ports), and the reference's rails (clear of its metal3 and of the columns beside it)
+set compX1 [expr {$cx + 77.6}]; set compX2 [expr {$cx + $coreW - 0.6}]
+set coreBusy [lmap x {82.0 107.0 113.1 114.3 115.6 132.7} { expr {$cx + $x} }]
+set biasBusy [list [expr {$rx + 79.4}]]
+set ySsCore [expr {$cy + 0.4}]                ;# core's bottom rail
+set yVddComp [lindex [pinxy saith_core VDD] 1]
+set yVddMain [expr {$cy + $yVddComp}]         ;# main comparator's top rail
+set yVddWarn [expr {$yPortTop - 0.4}]         ;# WARN comparator's top rail
 foreach s $stripes {
     lassign $s net x
     # none over the buffer (its MIM capacitor's top plate is metal4)
     set y1 [expr {($x + 0.8 > $bx - 0.5 && $x - 0.8 < $bx + $bufH + 0.5) ? $bufTop + 0.6 : 0.0}]
     set sy1($x) $y1
     rect metal4 [expr {$x - 0.8}] $y1 [expr {$x + 0.8}] $H
+    set onComp [expr {$x > $compX1 && $x < $compX2 && [clear_of $x $coreBusy]}]
+    set onBias [expr {$x > $rx + 1.5 && $x < $rx + $biasW - 1.5 && [clear_of $x $biasBusy]}]
     if {$net eq "VSS"} {
-        if {$x < $xr2} { stack $x [expr {$yRingT + 0.3}] }              ;# the ring
-        if {$x > $cx + $compX + 0.6 && $x < $cx + $coreW - 0.6} {
-            stack $x [expr {$cy + 0.4}]                                  ;# core's rail
-        }
+        stack $x [expr {$yRingT + 0.3}]                                  ;# the ring
+        if {$onComp} { stack $x $ySsCore }
+        if {$onBias} { stack $x [expr {$biasTop - 0.4}] }
     } else {
         via3 $x $yVdd                                                    ;# VDD bus
-        if {$x > $cx + $compX + 0.6 && $x < $cx + $coreW - 0.6 && abs($x - [lindex $core_ibp 0]) > 0.8} {
-            stack $x [expr {$cy + $compH - 0.4}]                         ;# comparator's rail
-        }
+        if {$onComp} { stack $x $yVddMain; stack $x $yVddWarn }
+        if {$onBias} { stack $x [expr {$rb + 0.4}] }
     }
 }
 set xs [lsort -real [lmap s $stripes {lindex $s 1}]]
 hwire metal3 [lindex $xs 0] [lindex $xs end] $yVdd 0.8
-# the ring's top side on over the sequencer to its VSS strap
-rect metal1 $xr2 [expr {$yRingT - 0.1}] [expr {$xSS + 0.8}] [expr {$yRingT + $ringW + 0.1}]
-stack $xSS [expr {$yRingT + 0.3}]
-
-# reference: VSS rail (its right edge) up into the ring; VDD rail (left edge) up, a metal3
-# jumper to the nearest VDD stripe
-set xbV [expr {$x0 + 0.4}]
-set y [expr {$biasTop + 1.2}]
-rect metal1 $x0 $biasTop [expr {$x0 + 0.8}] [expr {$y + 0.4}]
-pad1 $xbV $y; pad2 $xbV $y
-set xs [nearest VDD $xbV]
-hseg metal3 $xbV $xs $y 0.4
-via3 $xs $y
-rect metal1 [expr {$x0 + $biasH - 0.8}] $biasTop [expr {$x0 + $biasH}] [expr {$yRingT + 0.2}]
 
 # buffer: VDD (left edge) and VSS (right edge) rails up, metal3 jumpers to the nearest stripes;
 # VSS also down onto the core's rail
@@ -210,44 +246,59 @@ foreach p {VA VFB} {
 }
 hseg metal2 [lindex [pin_at xbuf VFB] 0] $xva $yva 0.4
 
-# ---- I_D (V_D): reference's pin down, along the channel on metal3, down onto the core's I_D
-lassign [pin_at xbias I_D] xid
-lassign [pin_at xcore I_D] xd yd
-vseg metal2 $xid $yD $b0 0.4
-pad2 $xid $yD
-hseg metal3 $xid $xd $yD 0.4
-vseg metal3 $xd $yd $yD 0.4
-pad2 $xd $yd
-# its VSS wires: above and below the run, and beside the drop
-lassign [pin_at xbias I_BN] xibn
-set xe [expr {$xibn + 0.4}]
-set xl [expr {$xd - 0.9}]; set xr [expr {$xd + 0.9}]
-set yb [expr {$yd + 1.4}]
-hseg metal3 $xl $xe $yS1 0.4
-vseg metal3 $xl $yb $yS1 0.4
-hseg metal3 $xr $xe $yS2 0.4
-vseg metal3 $xr $yb $yS2 0.4
-set xv [nearest VSS $xd]
-if {$xv < $xr + 0.5 || $xv > $xe - 0.5} { error "saith: no VSS stripe over the I_D wires" }
-via3 $xv $yS1; via3 $xv $yS2
+# ---- V_D and V_W
+lassign [pin_at xbias I_D] - yD
+lassign [pin_at xbias I_W] - yW
+lassign [pin_at xbias I_BN] - yBN
+if {!($yD < $yBN && $yBN < $yW)} { error "saith: the reference's current pins are not in the order I_D, I_BN, I_W" }
+set yShLo [expr {$yD - 0.8}]
+set yShHi [expr {$yW + 0.8}]
+set yBot  [expr {$yPortTop + 0.4}]
+foreach {x y} [list $xID $yD $xIW $yW] {
+    vseg metal3 $x $yPort $y 0.4
+    pad2 $x $y
+    hseg metal2 $x [expr {$rx + 0.3}] $y 0.4
+}
 
-# ---- I_BN: reference's pin, under the lower VSS wire, up the gap beside the divider, over it, down to the buffer
-set xg [expr {($cx + $divW + $x0) / 2.0}]
-vseg metal2 $xibn $yS2 $b0 0.4
-hseg metal2 $xibn $xg $yS2 0.4
-vseg metal2 $xg $yS2 $yTopC 0.4
-pad2 $xg $yTopC
+# VSS shields: three columns and a metal2 wire under and over the pins; the left column goes
+# on up to the ring's top side
+vseg metal3 $xShL $yBot $yRingT 0.4
+vseg metal3 $xShM $yBot $yShLo 0.4
+vseg metal3 $xShR $yBot $yShHi 0.4
+foreach y [list $yShLo $yShHi] {
+    hseg metal2 $xShL [expr {$rx - 0.8}] $y 0.4
+    pad2 $xShL $y; pad2 $xShR $y
+}
+pad2 $xShM $yShLo
+pad2 $xShL [expr {$yRingT + 0.3}]; pad1 $xShL [expr {$yRingT + 0.3}]
+
+# ---- I_BN: left, up its column, over the divider's top and down onto the buffer
+set yBNT [expr {$cy + $coreH + 1.2}]
+hseg metal2 $xBN [expr {$rx + 0.3}] $yBN 0.4
+pad2 $xBN $yBN
+vseg metal3 $xBN $yBN $yBNT 0.4
 lassign [pin_at xbuf I_BN] xbn ybn
-hseg metal3 $xbn $xg $yTopC 0.4
-pad2 $xbn $yTopC
-vseg metal2 $xbn $ybn $yTopC 0.4
+hseg metal3 $xbn $xBN $yBNT 0.4
+pad2 $xbn $yBNT
+vseg metal2 $xbn $ybn $yBNT 0.4
 
-# ---- I_BP: straight down
-lassign $core_ibp xbp ybp
-vseg metal2 $xbp $ybp $b0 0.4
+# ---- I_BP2 and I_BP: left, down their columns, along the channel, down onto the ports
+foreach {net xc yc} [list I_BP2 $xBP2 $yBP2 I_BP $xBP $yBP] {
+    lassign [pin_at xbias $net] - y
+    lassign [pin_at xcore $net] xp
+    hseg metal2 $xc [expr {$rx + 0.3}] $y 0.4
+    pad2 $xc $y
+    vseg metal3 $xc $yc $y 0.4
+    pad2 $xc $yc
+    hseg metal2 $xc $xp $yc 0.4
+}
+vseg metal2 [lindex [pin_at xcore I_BP2] 0] $yPort $yBP2 0.4
+lassign [pin_at xcore I_BP] xp
+pad2 $xp $yBP
+vseg metal3 $xp $yPort $yBP 0.4
 
 # ---- EN: pin on the left edge, buffer, down the left side, the bus along the bottom, the
-# spine right of the core: the core, the reference (along the channel) and the sequencer
+# spine right of the core: the core and the sequencer, and on round to the reference
 set yEnPin [expr {$bufTop + 3.2}]
 lassign [pin_at xbuf EN] xbe ybe
 hseg metal3 0.2 $xbe $yEnPin 0.4
@@ -255,19 +306,17 @@ pad2 $xbe $yEnPin
 vseg metal2 $xbe $ybe $yEnPin 0.4
 vseg metal3 $xEn $yEn $yEnPin 0.4
 hseg metal3 $xEn $xSpine $yEn 0.4
-lassign [pin_at xbias EN] xben
-vseg metal3 $xSpine $yEn $yD 0.4
-vseg metal2 $xben $yD $b0 0.4
-pad2 $xben $yD
-hseg metal3 $xben $xSpine $yD 0.4
 lassign [pin_at xcore EN] xce yce
+vseg metal3 $xSpine $yEn $yce 0.4
 hseg metal2 $xce $xSpine $yce 0.4
 pad2 $xSpine $yce
 lassign [pin_at xseq en] xse yse
 hseg metal3 $xSpine [expr {$xse + 0.4}] $yse 0.4
+lassign [pin_at xbias EN] - yEnB
+set enPath [list $xJogE $yse $xJogE $yEnS $xEnC $yEnS $xEnC $yEnT $xEnR $yEnT $xEnR $yEnB]
 
-# EN's metal3 reaches gates only and is long (about 340 um): the kit's antenna diode
-# (pw2nd_05v5, 1 x 1 um) hangs on it beside the riser, under the buffer
+# EN's metal3 reaches gates only and is long: the kit's antenna diode (pw2nd_05v5, 1 x 1 um)
+# hangs on it beside the riser, under the buffer
 set xa [expr {$bx + 2.0}]; set ya [expr {$yEn + 1.2}]
 at $xa $ya $xa $ya
 magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 XDant w 1 l 1
@@ -278,6 +327,29 @@ set xa [expr {($d1 + $d3) / 2.0}]; set ya [expr {($d2 + $d4) / 2.0}]
 pad1 $xa $ya; pad2 $xa $ya
 vseg metal3 $xa $yEn $ya 0.4
 
+# ---- WHYST: the sequencer's output, the same way round, inside EN
+lassign [pin_at xseq whyst] xsw ysw
+hseg metal3 $xJogWH [expr {$xsw + 0.4}] $ysw 0.4
+lassign [pin_at xbias WHYST] - yWhB
+set whystPath [list $xJogWH $ysw $xJogWH $yWhS $xWhC $yWhS $xWhC $yWhT $xWhR $yWhT $xWhR $yWhB]
+
+# the two paths: columns on metal2 over the sequencer's side and right of the reference,
+# runs on metal3, the last column (left of the reference) on metal3, a metal2 stub into the pin
+foreach path [list $enPath $whystPath] {
+    lassign $path x0 y0 x1 y1 x2 y2 x3 y3 x4 y4 x5 y5
+    pad2 $x0 $y0
+    vseg metal2 $x0 $y0 $y1 0.4
+    pad2 $x1 $y1
+    hseg metal3 $x1 $x2 $y1 0.4
+    pad2 $x2 $y2
+    vseg metal2 $x2 $y2 $y3 0.4
+    pad2 $x3 $y3
+    hseg metal3 $x3 $x4 $y3 0.4
+    vseg metal3 $x4 $y4 $y5 0.4
+    pad2 $x5 $y5
+    hseg metal2 $x5 [expr {$rx + 0.3}] $y5 0.4
+}
+
 # ---- VBG: the buffer's gate, up and out to the left edge above EN
 set yVbgPin [expr {$bufTop + 4.4}]
 lassign [pin_at xbuf VBG] xbg ybg
@@ -285,17 +357,19 @@ vseg metal2 $xbg $ybg $yVbgPin 0.4
 pad2 $xbg $yVbgPin
 hseg metal3 0.2 $xbg $yVbgPin 0.4
 
-# ---- TRIP and HYST between the core and the sequencer, each with its own column (metal2)
-# between the ring and the sequencer's left edge
-lassign [pin_at xseq trip] xst yst
-lassign [pin_at xseq hyst] xsh ysh
-# TRIP: the comparator's output, across the ring (metal2), into the sequencer (metal3)
-lassign [pin_at xcore TRIP] xct yct
-hseg metal2 $xct $xJogT $yct 0.4
-vseg metal2 $xJogT $yct $yst 0.4
-pad2 $xJogT $yst
-hseg metal3 $xJogT [expr {$xst + 0.4}] $yst 0.4
+# ---- TRIP, WTRIP and HYST between the core and the sequencer, each with its own column
+# (metal2) between the ring and the sequencer's left edge
+# TRIP and WTRIP: the comparators' outputs, across the ring (metal2), into the sequencer (metal3)
+foreach {net pin xj} [list TRIP trip $xJogT WTRIP wtrip $xJogWT] {
+    lassign [pin_at xseq $pin] xs ys
+    lassign [pin_at xcore $net] xc yc
+    hseg metal2 $xc $xj $yc 0.4
+    vseg metal2 $xj $yc $ys 0.4
+    pad2 $xj $ys
+    hseg metal3 $xj [expr {$xs + 0.4}] $ys 0.4
+}
 # HYST: the sequencer's output, down its column, along the bottom outside the ring, up into the core
+lassign [pin_at xseq hyst] xsh ysh
 lassign [pin_at xcore HYST] xch ych
 hseg metal3 $xJogH [expr {$xsh + 0.4}] $ysh 0.4
 pad2 $xJogH $ysh
@@ -307,7 +381,6 @@ vseg metal2 $xch $yHyst $ych 0.4
 
 # ---- pins, in the order of spice/saith.spice; signals on metal3 at the edges, supplies on
 # every stripe of their net, whole (an SoC's grid may drop vias anywhere on them)
-set first(VDD) 1; set first(VSS) 1
 foreach net {VDD VSS} idx {1 2} {
     foreach s $stripes {
         if {[lindex $s 0] ne $net} continue
@@ -320,7 +393,7 @@ foreach net {VDD VSS} idx {1 2} {
 at 0 [expr {$yEnPin - 0.2}] 1.0 [expr {$yEnPin + 0.2}]
 label EN center metal3
 port make 3
-foreach {name p idx} {CLK clk 4 TFORCE tforce 6 FLAG flag 7 READY ready 8} {
+foreach {name p idx} {CLK clk 4 TFORCE tforce 6 FLAG flag 7 READY ready 8 WARN warn 9} {
     lassign [pin_at xseq $p] x y
     rect metal3 [expr {$W - 1.0}] [expr {$y - 0.2}] $W [expr {$y + 0.2}]
     label $name center metal3
@@ -330,11 +403,14 @@ at 0 [expr {$yVbgPin - 0.2}] 1.0 [expr {$yVbgPin + 0.2}]
 label VBG center metal3
 port make 5
 # the nets between the blocks, labelled for probes (not ports)
-foreach {net inst p} {TRIP xcore TRIP HYST xcore HYST} {
+foreach {net inst p} {TRIP xcore TRIP HYST xcore HYST WTRIP xcore WTRIP} {
     lassign [pin_at $inst $p] x y
     at [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     label $net center metal2
 }
+lassign [pin_at xbias WHYST] x y
+at [expr {$x - 0.6}] [expr {$y - 0.2}] [expr {$x - 0.2}] [expr {$y + 0.2}]
+label WHYST center metal2
 
 # ---- write, check and report
 load saith

@@ -1,13 +1,12 @@
-* saith: the SAITH thermal-shutdown macro (SAITH architecture, sections 1-3 and 10): the analog
-* front end and the wake-up sequencer, which make runs from rtl/saith_seq.sv through the
-* OpenROAD flow into the kit's standard cells (build/seq/saith_seq.spice). Drawn as one hard
-* macro (layout/saith.tcl); make writes its LVS schematic, build/cells/saith.spice.
-*   FLAG = !READY | TRIP | TFORCE      HYST = TFORCE | (READY & TRIP)
+* saith: the SAITH macro, analog front end and sequencer (SAITH architecture, sections 1-3, 10 and 11)
+* The sequencer is the flow's gate netlist of rtl/saith_seq.sv, typed into SPICE by make
+* (build/seq/saith_seq.spice); make also writes the macro's LVS schematic, build/cells/saith.spice.
 .include ../build/seq/saith_seq.spice
-.subckt saith VDD VSS EN CLK VBG TFORCE FLAG READY
-xafe VDD VSS EN VBG HYST TRIP saith_afe
-xseq VDD VSS CLK EN TRIP TFORCE READY FLAG HYST saith_seq
-* EN's antenna diode, 1 x 1 um (area and perim in um: the kit's models set scale=1u): its
-* top-level metal3 reaches gates only (layout/saith.tcl)
+.subckt saith VDD VSS EN CLK VBG TFORCE FLAG READY WARN
+xafe VDD VSS EN VBG HYST TRIP WHYST WTRIP saith_afe
+xseq VDD VSS CLK EN TRIP TFORCE WTRIP READY FLAG HYST WARN WHYST saith_seq
+
+* EN antenna diode
+* 1 x 1 um, in um because the kit's models set scale=1u. EN's top-level metal3 reaches gates only.
 XDant VSS EN sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 .ends saith
