@@ -17,7 +17,7 @@ Bvt vd_tol 0 V = 8.617e-5 * (temper + 273.15) * 0.0198
 Rvt vd_tol 0 1meg
 
 .control
-save v(vdd) v(en) v(flag) v(ready) v(hot) v(vd_tol) v(xdut.xafe.va) v(xdut.xafe.i_d)
+save v(vdd) v(en) v(flag) v(ready) v(warn) v(hot) v(vd_tol) v(xdut.xafe.va) v(xdut.xafe.i_d)
 * TRIP too, for the datasheet's wake plot (wake.txt below); saving it changes no figure
 save v(xdut.trip)
 tran 20n 30u
@@ -27,12 +27,20 @@ meas tran t_en when v(en)=$&half rise=1
 * the last instant at which READY is low: the run's end if it never rises
 let t_ready = vecmax(time * (v(ready) lt half))
 let hot = v(hot)[0]
-* the last instant at which READY is low or FLAG is not the expected value
+* the last instant at which READY is low or FLAG or WARN is not the expected value
 let wrong = (v(ready) lt half) + hot * (v(flag) lt half) + (1 - hot) * (v(flag) gt half)
+let wrong = wrong + hot * (v(warn) lt half) + (1 - hot) * (v(warn) gt half)
 let t_wrong = vecmax(time * (wrong gt 0))
-* at 140 C, a FLAG-low instant anywhere after EN makes the figure the run's length
-let dips = vecmax((time gt t_en) * (v(flag) lt half))
+* at 140 C, a FLAG-low or WARN-low instant anywhere after EN makes the figure the run's length
+let dips = vecmax((time gt t_en) * ((v(flag) lt half) + (v(warn) lt half)))
 if (hot * dips) gt 0
+  let t_wrong = tend
+end
+* so does a WARN-low instant between EN and READY at any temperature
+let warn_low = (time gt t_en) * (time lt t_ready) * (v(warn) lt half)
+meas tran warn_low_s integ warn_low from=0 to=$&tend
+let warn_low_us = warn_low_s * 1e6
+if vecmax(warn_low) gt 0
   let t_wrong = tend
 end
 * correct_us: EN to the last wrong instant; ready_us: EN to READY
@@ -57,7 +65,7 @@ let va_final_v = v(xdut.xafe.va)[length(time)-1]
 * VA's lowest value from EN to READY
 let waking = (time ge t_en) * (time le t_ready)
 let va_min_v = vecmin(v(xdut.xafe.va) * waking + 10 * (1 - waking))
-print correct_us ready_us settle_to_ready_us va_settle_us id_settle_us va_final_v va_min_v
+print correct_us ready_us settle_to_ready_us va_settle_us id_settle_us va_final_v va_min_v warn_low_us
 * the waveforms of the datasheet's wake plot (docs/plot_datasheet.py), once the figures are printed:
 * on the 20 ns grid (linearize) and to 5 digits, about 0.1 MB
 linearize v(en) v(xdut.xafe.va) v(ready) v(flag) v(xdut.trip)

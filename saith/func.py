@@ -1,19 +1,4 @@
-"""The func bench: the whole SAITH macro closed loop, either side of each trip.
-
-Cases at this corner's own trips (the trip deck first, read by saith.trip):
-  cool      EN at rise - 2 C: cool after READY; forced, EN cycled: cool after the new READY (DR-9)
-  hot       EN at rise + 2 C: FLAG never drops
-  cold_end  EN at -40 C: cool after READY
-  hot_end   EN at 140 C: FLAG never drops
-  keep      fall + 2 C: forced by TFORCE for 3 us, released: the state is kept
-  drop      fall - 2 C: the same, and the state is dropped
-The tripped state is entered by TFORCE (DR-2); a forcing that does not act is a bench failure.
-Each window in which FLAG or READY leaves its level counts one error. Prints errors.
-
-A command bench: signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. The trip deck runs
-in SIGNOFF_DIR and each case in SIGNOFF_DIR/CASE, one ngspice worker a case, or SAITH_FUNC_JOBS
-workers where the caller shares the cores.
-"""
+"""The func bench: the whole SAITH macro closed loop, either side of each trip."""
 
 import concurrent.futures
 import dataclasses
@@ -29,9 +14,9 @@ from . import trip
 
 ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
-# Times after an edge within which the outputs must have settled: READY and TFORCE act
-# through gates (tens of ns); a released state moves the tap by tens of mV, which the
-# comparator resolves well inside a microsecond.
+# settling after an edge
+# READY and TFORCE act through gates (tens of ns). A released state moves the tap by tens of
+# mV, which the comparator resolves well inside a microsecond.
 GATES = 0.2 * US
 DECIDE = 1.0 * US
 
@@ -42,25 +27,34 @@ class BenchError(RuntimeError):
 
 @dataclasses.dataclass
 class Case:
+    """warn: WARN's level in the cool state after READY, 1 on a die above the WARN rise."""
     name: str
     temp: float
     stop: float
     times: dict = dataclasses.field(default_factory=dict)
+    warn: int = None
 
 
 @dataclasses.dataclass
 class Window:
-    """FLAG (and READY, where given) must hold these levels from start to end."""
+    """FLAG, and READY and WARN where given, must hold these levels from start to end."""
     what: str
     start: float
     end: float
     flag: int
     ready: int = None
+    warn: int = None
 
 
-def cases(rise, fall):
-    """The six cases at this corner's trips."""
-    return [
+def cases(rise, fall, warn_rise=None):
+    """The cases at this corner's trips, with WARN's two where its rise is given.
+
+    cool and hot sit either side of the rising trip, keep and drop either side of the release,
+    and warn_below and warn_above either side of the WARN rise. cool also forces the tripped
+    state and cycles EN, and cold_end and hot_end start at the ends of the range. Without
+    warn_rise, WARN is not judged (the model bench's use).
+    """
+    found = [
         Case("cool", rise - 2, 46 * US, {"t_en1": 2 * US, "t_force_on": 20 * US, "t_force_off": 23 * US,
                                          "t_en_off": 26 * US, "t_en2": 28 * US}),
         Case("hot", rise + 2, 20 * US, {"t_en1": 2 * US}),
@@ -69,6 +63,13 @@ def cases(rise, fall):
         Case("keep", fall + 2, 26 * US, {"t_en1": 2 * US, "t_force_on": 19 * US, "t_force_off": 22 * US}),
         Case("drop", fall - 2, 26 * US, {"t_en1": 2 * US, "t_force_on": 19 * US, "t_force_off": 22 * US}),
     ]
+    if warn_rise is None:
+        return found
+    found += [Case("warn_below", warn_rise - 2, 20 * US, {"t_en1": 2 * US}),
+              Case("warn_above", warn_rise + 2, 20 * US, {"t_en1": 2 * US})]
+    for case in found:
+        case.warn = int(case.temp > warn_rise)
+    return found
 
 
 def rises(time, signal, level):
@@ -83,67 +84,93 @@ def ready_after(time, ready, level, start):
 
 
 def windows(case, time, ready, level):
-    """The windows that this case's FLAG and READY must meet. A READY that never rises is a window of its own."""
-    t, stop, found = case.times, case.stop, []
+    """The windows that this case's outputs must meet. A READY that never rises is a window of its own."""
+    t, stop, cool, found = case.times, case.stop, case.warn, []
     first = ready_after(time, ready, level, t["t_en1"])
     if case.name in ("hot", "hot_end"):
-        found.append(Window("FLAG high from the start, READY included", 0.0, stop, 1))
-        found.append(Window("READY high at the end", stop - GATES, stop, 1, 1))
+        found.append(Window("FLAG and WARN high from the start, READY included", 0.0, stop, 1, None, 1))
+        found.append(Window("READY high at the end", stop - GATES, stop, 1, 1, 1))
         return found
     if first is None:
         return [Window("READY never rose", t["t_en1"], stop, 0, 1)]
-    if case.name == "cold_end":
-        return [Window("cool after READY", first + GATES, stop, 0, 1)]
-    found.append(Window("cool after READY", first + GATES, t["t_force_on"], 0, 1))
-    found.append(Window("forced by TFORCE", t["t_force_on"] + GATES, t["t_force_off"], 1, 1))
+    if "t_force_on" not in t:
+        return [Window("cool after READY", first + GATES, stop, 0, 1, cool)]
+    found.append(Window("cool after READY", first + GATES, t["t_force_on"], 0, 1, cool))
+    found.append(Window("forced by TFORCE", t["t_force_on"] + GATES, t["t_force_off"], 1, 1, 1))
     if case.name == "drop":
-        found.append(Window("dropped after release", t["t_force_off"] + DECIDE, stop, 0, 1))
+        found.append(Window("dropped after release", t["t_force_off"] + DECIDE, stop, 0, 1, cool))
         return found
     end = t.get("t_en_off", stop)
-    found.append(Window("kept after release", t["t_force_off"] + GATES, end, 1, 1))
-    if case.name == "cool":
+    found.append(Window("kept after release", t["t_force_off"] + GATES, end, 1, 1, 1))
+    if "t_en_off" in t:
         second = ready_after(time, ready, level, t["t_en2"])
-        found.append(Window("EN low: not ready, flagged", t["t_en_off"] + GATES, t["t_en2"], 1, 0))
+        found.append(Window("EN low: not ready, flagged", t["t_en_off"] + GATES, t["t_en2"], 1, 0, 1))
         if second is None:
             found.append(Window("READY never rose after the EN cycle", t["t_en2"], stop, 0, 1))
         else:
-            found.append(Window("cool after the new READY", second + GATES, stop, 0, 1))
+            found.append(Window("cool after the new READY", second + GATES, stop, 0, 1, cool))
     return found
 
 
-def missed(window, time, flag, ready, level):
-    """Whether FLAG or READY leaves its level anywhere in the window. An empty window is missed."""
+def wrong_in(window, time, outputs, level):
+    """The outputs that leave their levels somewhere in the window, in order. An empty window misses all."""
     inside = (time >= window.start) & (time <= window.end)
+    wanted = [(name, getattr(window, name.lower())) for name in ("FLAG", "READY", "WARN")]
+    wanted = [(name, want) for name, want in wanted if want is not None and name in outputs]
     if window.end <= window.start or not np.any(inside):
-        return True
-    wrong = (flag[inside] > level) != bool(window.flag)
-    if window.ready is not None:
-        wrong |= (ready[inside] > level) != bool(window.ready)
-    return bool(np.any(wrong))
+        return [name for name, _ in wanted]
+    return [name for name, want in wanted if np.any((outputs[name][inside] > level) != bool(want))]
 
 
-def judge(case, time, flag, ready, level):
-    """(errors, [descriptions of missed windows]). A forcing window that is missed raises BenchError."""
+def warn_low_under_flag(time, flag, warn, level):
+    """The first instant at which WARN is low while FLAG is high, or None.
+
+    FLAG's high spans are trimmed by GATES at both ends first, because the two outputs come from
+    different gates and may switch a few ns apart.
+    """
+    high = flag > level
+    held = high.copy()
+    for i in np.flatnonzero(high[1:] != high[:-1]):
+        edge = time[i + 1]
+        held &= ~((time > edge - GATES) & (time < edge + GATES))
+    bad = np.flatnonzero(held & (warn <= level))
+    return float(time[bad[0]]) if bad.size else None
+
+
+def judge(case, time, flag, ready, level, warn=None):
+    """(errors, [descriptions of the misses]): one a missed window, and one for WARN low under FLAG.
+
+    A forcing window whose FLAG or READY is missed raises BenchError: TFORCE did not act. WARN is
+    judged where it is given.
+    """
+    outputs = {"FLAG": flag, "READY": ready}
+    if warn is not None:
+        outputs["WARN"] = warn
     found = []
     for window in windows(case, time, ready, level):
-        if missed(window, time, flag, ready, level):
-            if window.what == "forced by TFORCE":
-                raise BenchError(f"case {case.name}: TFORCE did not force the tripped state "
-                                 f"({window.start / US:.1f} to {window.end / US:.1f} us)")
-            found.append(f"{case.name} at {case.temp:.2f} C: {window.what} missed "
-                         f"({window.start / US:.2f} to {window.end / US:.2f} us)")
+        wrong = wrong_in(window, time, outputs, level)
+        if not wrong:
+            continue
+        if window.what == "forced by TFORCE" and wrong != ["WARN"]:
+            raise BenchError(f"case {case.name}: TFORCE did not force the tripped state "
+                             f"({window.start / US:.1f} to {window.end / US:.1f} us)")
+        found.append(f"{case.name} at {case.temp:.2f} C: {window.what} missed by {' and '.join(wrong)} "
+                     f"({window.start / US:.2f} to {window.end / US:.2f} us)")
+    low = None if warn is None else warn_low_under_flag(time, flag, warn, level)
+    if low is not None:
+        found.append(f"{case.name} at {case.temp:.2f} C: WARN low while FLAG is high (first at {low / US:.2f} us)")
     return len(found), found
 
 
-def read_wave(path):
-    """(time, flag, ready, vdd) from a wrdata file with a header."""
+def read_wave(path, names=("v(flag)", "v(ready)", "v(vdd)")):
+    """[time, then the named columns] from a wrdata file with a header."""
     lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise BenchError(f"{path}: the transient wrote no waveform")
-    names = [name.lower() for name in lines[0]]
     try:
         table = np.array([[float(word) for word in row] for row in lines[1:]])
-        columns = [table[:, names.index(name)] for name in ("time", "v(flag)", "v(ready)", "v(vdd)")]
+        header = [name.lower() for name in lines[0]]
+        columns = [table[:, header.index(name)] for name in ("time", *names)]
     except (ValueError, IndexError) as error:
         raise BenchError(f"{path}: unreadable waveform ({error})") from None
     return columns
@@ -184,26 +211,31 @@ def run_case(case, header, netlist, folder):
         f'.include "{ROOT / "benches" / "func.cir"}"',
         f".param {params}",
         ".control",
-        "save v(flag) v(ready) v(vdd) v(en) v(tforce)",
+        "save v(flag) v(ready) v(warn) v(vdd) v(en) v(tforce)",
         f"tran 20n {case.stop:.9g}",
         "set wr_singlescale", "set wr_vecnames",
-        f"wrdata func_{case.name}.txt v(flag) v(ready) v(vdd)",
+        f"wrdata func_{case.name}.txt v(flag) v(ready) v(warn) v(vdd)",
         ".endc", ".end", ""]))
     ngspice(deck, folder)
-    time, flag, ready, vdd = read_wave(folder / f"func_{case.name}.txt")
-    return judge(case, time, flag, ready, float(np.median(vdd)) / 2)
+    time, flag, ready, warn, vdd = read_wave(folder / f"func_{case.name}.txt", ("v(flag)", "v(ready)", "v(warn)", "v(vdd)"))
+    return judge(case, time, flag, ready, float(np.median(vdd)) / 2, warn)
 
 
 def measure_trips(header, netlist, folder):
+    """The trip deck's rise_c, fall_c and warn_rise_c at this corner."""
     deck = folder / "func_trip.sp"
     deck.write_text(f"* SAITH func: this corner's trips\n{header}\n.include \"{netlist}\"\n"
                     f".include \"{ROOT / 'benches' / 'trip.sp'}\"\n.end\n")
     ngspice(deck, folder)
-    return trip.records("trip", folder)
+    found = trip.records("trip", folder)
+    missing = [name for name in ("rise_c", "fall_c", "warn_rise_c") if name not in found]
+    if missing:
+        raise BenchError(f"the trip deck gave no {', '.join(missing)}")
+    return found
 
 
 def jobs(count):
-    """ngspice workers: SAITH_FUNC_JOBS where a caller shares the cores (signoff run), else one a case."""
+    """ngspice workers: SAITH_FUNC_JOBS where a caller shares the cores (make signoff), else one a case."""
     text = os.environ.get("SAITH_FUNC_JOBS", "")
     if not text:
         return count
@@ -213,6 +245,7 @@ def jobs(count):
 
 
 def main():
+    # signoff sets these for a command bench
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -222,7 +255,7 @@ def main():
         return 2
     try:
         trips = measure_trips(header, netlist, folder)
-        chosen = cases(trips["rise_c"], trips["fall_c"])
+        chosen = cases(trips["rise_c"], trips["fall_c"], trips["warn_rise_c"])
         workers = jobs(len(chosen))
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             results = list(pool.map(lambda case: run_case(case, header, netlist, folder), chosen))
@@ -233,6 +266,7 @@ def main():
         print(f"func miss: {line}")
     print(f"rise_c = {trips['rise_c']:.4f}")
     print(f"fall_c = {trips['fall_c']:.4f}")
+    print(f"warn_rise_c = {trips['warn_rise_c']:.4f}")
     for case, (count, _) in zip(chosen, results):
         print(f"errors_{case.name} = {count}")
     print(f"errors = {sum(count for count, _ in results)}")
