@@ -1,13 +1,4 @@
-"""Layout picture: a PNG of a built GDS (its top cell, all levels), with the kit's KLayout
-layer colours.
-
-    $PYTHON_EXE layout/plot_layout.py build/layout/saith_core.gds docs/saith_core_layout.png
-    $PYTHON_EXE layout/plot_layout.py build/layout/saith.gds docs/saith_layout.png 800 480
-
-Generates the committed docs/saith_core_layout.png and docs/saith_layout.png (make
-layout-png); width and height in pixels are optional. Run with KLayout's Python module
-($PYTHON_EXE has it).
-"""
+"""A PNG of a built GDS in the kit's KLayout colours (make layout-png)."""
 
 import os
 import sys

@@ -6,19 +6,19 @@ units microns
 
 # ---- helpers
 
-# via3 with 0.5 um pads; a metal1-to-metal4 stack
+# via3, and a metal1-to-metal4 stack
 proc via3 {x y} {
     rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
     rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 proc stack {x y} { pad1 $x $y; pad2 $x $y; via3 $x $y }
-# a wire of width w between two centre points, grown by w/2 at its ends so that corners join square
+# wires between centre points, grown by w/2 at their ends so that corners join square
 proc hseg {layer x1 x2 y w} { hwire $layer [expr {min($x1,$x2) - $w/2.0}] [expr {max($x1,$x2) + $w/2.0}] $y $w }
 proc vseg {layer x y1 y2 w} { vwire $layer $x [expr {min($y1,$y2) - $w/2.0}] [expr {max($y1,$y2) + $w/2.0}] $w }
 
-# a cell's bounding box (its own um) and a label's centre in it; both return to the macro
-# (a cell with a fixed box, as the flow's die boundary gives, is placed by that box)
+# cell boxes and label centres
+# A cell with a fixed box (the flow's die) is placed by that box, not by its paint.
 proc bbox {cell} {
     load $cell
     select top cell
@@ -37,8 +37,7 @@ proc pinxy {cell name} {
     return [list [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
 }
 
-# Placement: cell placed with orientation o (0; 90h, the mirror in the 135-degree line,
-# x' = -y, y' = -x; or 180) and its box's lower-left corner at (px, py); ::pl(name) holds all that.
+# placement, box corner at (px, py); 90h is the mirror in the 135-degree line
 proc placed {cell inst o px py} {
     set b [bbox $cell]
     at $px $py $px $py
@@ -46,7 +45,7 @@ proc placed {cell inst o px py} {
     identify $inst
     set ::pl($inst) [list $cell $o $px $py $b]
 }
-# a point (x, y) of the instance's cell, in the macro
+# a point of the instance's cell, in the macro
 proc xf {inst x y} {
     lassign $::pl($inst) cell o px py b
     lassign $b llx lly urx ury
@@ -59,10 +58,10 @@ proc xf {inst x y} {
 }
 proc pin_at {inst name} { return [xf $inst {*}[pinxy [lindex $::pl($inst) 0] $name]] }
 
-# Read the cells. The core and the sequencer are read-only (written back as they are: the
-# core holds the kit's pnp cell, which Magic would redraw); the reference and the buffer are
-# read afresh, and their device cells renamed, since gencell names repeat across the three
-# analog GDS (sky130_fd_pr__nfet_01v8_QZED9V, ...).
+# read the cells
+# The core and the sequencer are read read-only, so that Magic does not redraw the kit's pnp
+# cell. The reference's and the buffer's device cells are renamed, because gencell's names
+# repeat across the analog GDS.
 foreach cell {saith_bias saith_buf} {
     gds readonly false
     gds read $build/layout/$cell.gds
@@ -112,8 +111,7 @@ set sy [expr {[lindex [pin_at xcore TRIP] 1] - [lindex [pinxy saith_seq trip] 1]
 placed saith_seq xseq 0 $sx $sy
 set ySeqTop [expr {$sy + $seqH}]
 
-# V_D and V_W rise from the core's ports between VSS shields; left of them I_BN's column, right
-# of them the columns of I_BP2, I_BP, EN and WHYST, then the reference
+# columns left of the reference: I_BN, shields round V_D and V_W, I_BP2, I_BP, EN, WHYST
 set xShL [expr {$xID - 0.9}]
 set xShM [expr {($xID + $xIW) / 2.0}]
 set xShR [expr {$xIW + 0.9}]
@@ -124,7 +122,7 @@ set xEnR [expr {$xBP + 0.8}]
 set xWhR [expr {$xEnR + 0.8}]
 set rx   [expr {$xWhR + 1.0}]                 ;# reference's left edge
 
-# channel over the WARN comparator: I_BP2 and I_BP (metal2), then the reference
+# channel over the WARN comparator
 set yBP2 [expr {$yPortTop + 1.0}]
 set yBP  [expr {$yPortTop + 2.0}]
 set rb   [expr {$yPortTop + 3.0}]
@@ -138,8 +136,7 @@ if {$rx + $biasW > $W - 3.0} { error "saith: no room right of the reference" }
 placed saith_buf xbuf 90h $bx $by
 set bufTop [expr {$by + $bufW}]
 
-# EN and WHYST reach the reference round its right end and over its top, outside the analog
-# wiring: the runs over the sequencer, the columns right of the reference, the runs on top
+# EN and WHYST round the reference's right end and over its top
 set yEnS  [expr {$ySeqTop + 1.0}]
 set yWhS  [expr {$ySeqTop + 1.9}]
 set yStep [expr {$ySeqTop + 3.0}]             ;# ring's step between sequencer and reference
@@ -155,7 +152,7 @@ set yRingT [expr {$yEnT + 1.0}]
 set yVdd   [expr {$yRingT + $ringW + 1.0}]    ;# VDD bus
 set H      [expr {$yVdd + 1.0}]
 
-# ---- tap ring (VSS), metal1 0.8 wide over a 0.6 um p tap; it steps up over the sequencer
+# ---- tap ring (VSS), stepping up over the sequencer
 proc ring_side {x1 y1 x2 y2} {
     tap p $x1 $y1 $x2 $y2
     if {$x2 - $x1 > $y2 - $y1} { rect metal1 $x1 [expr {$y1-0.1}] $x2 [expr {$y2+0.1}] } \
@@ -195,8 +192,7 @@ foreach {net x} [list VSS $xSS VDD $xSD] {
     }
 }
 
-# where the stripes drop onto the cells: the comparators' rails (clear of the core's own straps
-# and ports), and the reference's rails (clear of its metal3 and of the columns beside it)
+# stacks onto the comparators' and the reference's rails, clear of their straps and ports
 set compX1 [expr {$cx + 77.6}]; set compX2 [expr {$cx + $coreW - 0.6}]
 set coreBusy [lmap x {82.0 107.0 113.1 114.3 115.6 132.7} { expr {$cx + $x} }]
 set biasBusy [list [expr {$rx + 79.4}]]
@@ -225,8 +221,7 @@ foreach s $stripes {
 set xs [lsort -real [lmap s $stripes {lindex $s 1}]]
 hwire metal3 [lindex $xs 0] [lindex $xs end] $yVdd 0.8
 
-# buffer: VDD (left edge) and VSS (right edge) rails up, metal3 jumpers to the nearest stripes;
-# VSS also down onto the core's rail
+# buffer rails to the nearest stripes, VSS also onto the core's rail
 foreach {net xr dy} [list VDD [expr {$bx + 0.4}] 1.2 VSS [expr {$bx + $bufH - 0.4}] 2.2] {
     set y [expr {$bufTop + $dy}]
     rect metal1 [expr {$xr - 0.4}] $bufTop [expr {$xr + 0.4}] [expr {$y + 0.4}]
@@ -238,7 +233,7 @@ foreach {net xr dy} [list VDD [expr {$bx + 0.4}] 1.2 VSS [expr {$bx + $bufH - 0.
 rect metal1 [expr {$bx + $bufH - 0.8}] $cy [expr {$bx + $bufH}] $by
 rect metal1 [expr {$bx + $bufH - 0.8}] $cy [expr {$cx + 0.5}] [expr {$cy + 0.8}]
 
-# ---- VA: the buffer's VA and VFB (its bottom edge) to the divider's top (the core's left edge)
+# ---- VA
 lassign [pin_at xcore VA] xva yva
 foreach p {VA VFB} {
     lassign [pin_at xbuf $p] x y
@@ -260,8 +255,7 @@ foreach {x y} [list $xID $yD $xIW $yW] {
     hseg metal2 $x [expr {$rx + 0.3}] $y 0.4
 }
 
-# VSS shields: three columns and a metal2 wire under and over the pins; the left column goes
-# on up to the ring's top side
+# VSS shields, the left one up to the ring
 vseg metal3 $xShL $yBot $yRingT 0.4
 vseg metal3 $xShM $yBot $yShLo 0.4
 vseg metal3 $xShR $yBot $yShHi 0.4
@@ -272,7 +266,7 @@ foreach y [list $yShLo $yShHi] {
 pad2 $xShM $yShLo
 pad2 $xShL [expr {$yRingT + 0.3}]; pad1 $xShL [expr {$yRingT + 0.3}]
 
-# ---- I_BN: left, up its column, over the divider's top and down onto the buffer
+# ---- I_BN over the divider to the buffer
 set yBNT [expr {$cy + $coreH + 1.2}]
 hseg metal2 $xBN [expr {$rx + 0.3}] $yBN 0.4
 pad2 $xBN $yBN
@@ -282,7 +276,7 @@ hseg metal3 $xbn $xBN $yBNT 0.4
 pad2 $xbn $yBNT
 vseg metal2 $xbn $ybn $yBNT 0.4
 
-# ---- I_BP2 and I_BP: left, down their columns, along the channel, down onto the ports
+# ---- I_BP2 and I_BP along the channel
 foreach {net xc yc} [list I_BP2 $xBP2 $yBP2 I_BP $xBP $yBP] {
     lassign [pin_at xbias $net] - y
     lassign [pin_at xcore $net] xp
@@ -297,8 +291,7 @@ lassign [pin_at xcore I_BP] xp
 pad2 $xp $yBP
 vseg metal3 $xp $yPort $yBP 0.4
 
-# ---- EN: pin on the left edge, buffer, down the left side, the bus along the bottom, the
-# spine right of the core: the core and the sequencer, and on round to the reference
+# ---- EN: buffer, bottom bus, spine to the core and the sequencer, round to the reference
 set yEnPin [expr {$bufTop + 3.2}]
 lassign [pin_at xbuf EN] xbe ybe
 hseg metal3 0.2 $xbe $yEnPin 0.4
@@ -315,8 +308,8 @@ hseg metal3 $xSpine [expr {$xse + 0.4}] $yse 0.4
 lassign [pin_at xbias EN] - yEnB
 set enPath [list $xJogE $yse $xJogE $yEnS $xEnC $yEnS $xEnC $yEnT $xEnR $yEnT $xEnR $yEnB]
 
-# EN's metal3 reaches gates only and is long: the kit's antenna diode (pw2nd_05v5, 1 x 1 um)
-# hangs on it beside the riser, under the buffer
+# EN's long metal3 reaches gates only, so it carries the kit's antenna diode (pw2nd_05v5,
+# 1 x 1 um) under the buffer.
 set xa [expr {$bx + 2.0}]; set ya [expr {$yEn + 1.2}]
 at $xa $ya $xa $ya
 magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 XDant w 1 l 1
@@ -327,14 +320,13 @@ set xa [expr {($d1 + $d3) / 2.0}]; set ya [expr {($d2 + $d4) / 2.0}]
 pad1 $xa $ya; pad2 $xa $ya
 vseg metal3 $xa $yEn $ya 0.4
 
-# ---- WHYST: the sequencer's output, the same way round, inside EN
+# ---- WHYST, inside EN
 lassign [pin_at xseq whyst] xsw ysw
 hseg metal3 $xJogWH [expr {$xsw + 0.4}] $ysw 0.4
 lassign [pin_at xbias WHYST] - yWhB
 set whystPath [list $xJogWH $ysw $xJogWH $yWhS $xWhC $yWhS $xWhC $yWhT $xWhR $yWhT $xWhR $yWhB]
 
-# the two paths: columns on metal2 over the sequencer's side and right of the reference,
-# runs on metal3, the last column (left of the reference) on metal3, a metal2 stub into the pin
+# EN's and WHYST's paths
 foreach path [list $enPath $whystPath] {
     lassign $path x0 y0 x1 y1 x2 y2 x3 y3 x4 y4 x5 y5
     pad2 $x0 $y0
@@ -350,16 +342,14 @@ foreach path [list $enPath $whystPath] {
     hseg metal2 $x5 [expr {$rx + 0.3}] $y5 0.4
 }
 
-# ---- VBG: the buffer's gate, up and out to the left edge above EN
+# ---- VBG
 set yVbgPin [expr {$bufTop + 4.4}]
 lassign [pin_at xbuf VBG] xbg ybg
 vseg metal2 $xbg $ybg $yVbgPin 0.4
 pad2 $xbg $yVbgPin
 hseg metal3 0.2 $xbg $yVbgPin 0.4
 
-# ---- TRIP, WTRIP and HYST between the core and the sequencer, each with its own column
-# (metal2) between the ring and the sequencer's left edge
-# TRIP and WTRIP: the comparators' outputs, across the ring (metal2), into the sequencer (metal3)
+# ---- TRIP, WTRIP and HYST, a column each between the ring and the sequencer
 foreach {net pin xj} [list TRIP trip $xJogT WTRIP wtrip $xJogWT] {
     lassign [pin_at xseq $pin] xs ys
     lassign [pin_at xcore $net] xc yc
@@ -368,7 +358,7 @@ foreach {net pin xj} [list TRIP trip $xJogT WTRIP wtrip $xJogWT] {
     pad2 $xj $ys
     hseg metal3 $xj [expr {$xs + 0.4}] $ys 0.4
 }
-# HYST: the sequencer's output, down its column, along the bottom outside the ring, up into the core
+# HYST round under the ring
 lassign [pin_at xseq hyst] xsh ysh
 lassign [pin_at xcore HYST] xch ych
 hseg metal3 $xJogH [expr {$xsh + 0.4}] $ysh 0.4
@@ -379,8 +369,8 @@ hseg metal3 $xch $xJogH $yHyst 0.4
 pad2 $xch $yHyst
 vseg metal2 $xch $yHyst $ych 0.4
 
-# ---- pins, in the order of spice/saith.spice; signals on metal3 at the edges, supplies on
-# every stripe of their net, whole (an SoC's grid may drop vias anywhere on them)
+# ---- pins, in the order of spice/saith.spice
+# Supply pins cover whole stripes, so that an SoC's grid may drop vias anywhere on them.
 foreach net {VDD VSS} idx {1 2} {
     foreach s $stripes {
         if {[lindex $s 0] ne $net} continue
@@ -402,7 +392,7 @@ foreach {name p idx} {CLK clk 4 TFORCE tforce 6 FLAG flag 7 READY ready 8 WARN w
 at 0 [expr {$yVbgPin - 0.2}] 1.0 [expr {$yVbgPin + 0.2}]
 label VBG center metal3
 port make 5
-# the nets between the blocks, labelled for probes (not ports)
+# probe labels
 foreach {net inst p} {TRIP xcore TRIP HYST xcore HYST WTRIP xcore WTRIP} {
     lassign [pin_at $inst $p] x y
     at [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -418,7 +408,7 @@ select top cell
 lassign [box values] mx1 my1 mx2 my2
 gds write saith.gds
 
-# no metal5 anywhere: scan the written GDS for layer 72 and via4 (71/44)
+# no metal5 (72/*) or via4 (71/44)
 proc gds_layers {file} {
     set f [open $file rb]; set data [read $f]; close $f
     set used {}; set i 0; set n [string length $data]; set layer -1
@@ -439,7 +429,7 @@ if {[llength $bad]} { error "saith: metal5 in saith.gds: $bad" }
 puts [format "saith: %.2f x %.2f um, %.0f um2 (no metal5)" [expr {$mx2 - $mx1}] [expr {$my2 - $my1}] \
     [expr {($mx2 - $mx1) * ($my2 - $my1)}]]
 
-# antenna check on the macro (EN, VBG, CLK and TFORCE reach gates only)
+# antenna check
 extract do local
 extract all
 feedback clear
@@ -452,10 +442,10 @@ if {$nviol > 0} {
     error "saith: antenna violations"
 }
 
-# LEF, with metal4 obstructed over the whole macro
-# lef write -hide leaves metal4 open between the stripes, and obsm4 is a locked type in the
-# kit's tech file. It is painted last because it replaces the metal4 under it: the GDS and the
-# antenna check must see the layout without it.
+# LEF
+# lef write -hide leaves metal4 open between the stripes, so obsm4 (locked in the kit's tech
+# file) is unlocked and painted over the macro. It goes last because it replaces the metal4
+# under it, which the GDS and the antenna check must still see.
 tech unlock obsm4
 select top cell
 paint obsm4
