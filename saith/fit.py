@@ -1,22 +1,4 @@
-"""Fit of the SAITH model's parameters (model/saith.va) to the blocks' transistor simulations.
-
-Block records (benches/model_afe.sp, benches/model_cmp.sp), each a wrdata file:
-
-  afe/afe_STATE.txt  saith_afe over temperature, STATE cold (HYST 0, WHYST 0), hot (HYST 1) or
-                     held (WHYST 1). V_D at 55, 95 and 135 C gives V_G0, V_D0 and eta by an exact
-                     three-point solve; V_D - V_W at the WARN rise (cold) and fall (held) gives
-                     N_W = exp((V_D - V_W)/V_T) in each WHYST state; VA - VBG at the main trips
-                     gives the buffer offset.
-  TRIP/cmp_VA_SWEEP  one comparator's input swept upward against a forced VA and HYST, at the
-                     temperature of one trip: cold/ (main, rising trip), hot/ (main, release),
-                     wrise/ and wfall/ (WARN comparator, rise and fall). Its output falls through
-                     VDD/2 at V* = k VA - V_os; VA = 1.15 and 1.25 V give k and V_os.
-
-Each comparator's offset is taken at its own trip: the main comparator's k_c and k_h come from
-cold/ and hot/, and each offset is the tap less the threshold at the bench's VA (1.2 V plus the
-buffer offset), so the model's threshold meets each record's at its VA. A record that the fit
-cannot trust raises FitError naming the file and the fault.
-"""
+"""Fit of the SAITH model's parameters (model/saith.va) to the blocks' transistor simulations."""
 
 import dataclasses
 from pathlib import Path
@@ -155,7 +137,8 @@ class Parameters:
     vosr: float
     vosf: float
     vw: float
-    vbo: float
+    vbor: float
+    vbof: float
     nwc: float = 2.25
     nwh: float = 3.0
     voswr: float = 0.0
@@ -167,7 +150,7 @@ class Parameters:
     def model_card(self, name="saith_fit"):
         """A .model card for the compiled model (module saith)."""
         values = {key: getattr(self, key) for key in
-                  ("vg0", "vd0", "eta", "t0", "nwc", "nwh", "kc", "kh", "vosr", "vosf", "voswr", "voswf", "vw", "vbo")}
+                  ("vg0", "vd0", "eta", "t0", "nwc", "nwh", "kc", "kh", "vosr", "vosf", "voswr", "voswf", "vw", "vbor", "vbof")}
         return f".model {name} saith " + " ".join(f"{key}={value:.9g}" for key, value in values.items())
 
     def figures(self):
@@ -176,7 +159,7 @@ class Parameters:
                 "nw_cool": self.nwc, "nw_held": self.nwh,
                 "vos_rise_mv": 1e3 * self.vosr, "vos_fall_mv": 1e3 * self.vosf,
                 "vos_warn_rise_mv": 1e3 * self.voswr, "vos_warn_fall_mv": 1e3 * self.voswf,
-                "vw_mv": 1e3 * self.vw, "vbo_mv": 1e3 * self.vbo, "vd_law_err_mv": 1e3 * self.law_error}
+                "vw_mv": 1e3 * self.vw, "vbo_rise_mv": 1e3 * self.vbor, "vbo_fall_mv": 1e3 * self.vbof, "vd_law_err_mv": 1e3 * self.law_error}
 
 
 def at_temperature(table, temp_c, column, path):
@@ -209,7 +192,15 @@ def comparator(folder, name):
 
 
 def fit(folder):
-    """The model's Parameters from the block records in folder."""
+    """The model's Parameters from the block records in folder.
+
+    afe/afe_STATE.txt is saith_afe over temperature with HYST and WHYST forced (cold: both open;
+    hot: HYST closed; held: WHYST closed), which gives the diode law, N_W in each WHYST state and
+    the buffer's offset in each HYST state. NAME/cmp_VA_SWEEP.txt is one comparator's input swept
+    upward at VA = 1.15 (lo) and 1.25 V (hi), coarse, medium and fine, at one trip's temperature:
+    cold and hot hold the main comparator at the rising trip and the release, wrise and wfall the
+    WARN comparator at its rise and fall.
+    """
     folder = Path(folder)
     afe = {}
     for state in ("cold", "hot", "held"):
@@ -233,15 +224,13 @@ def fit(folder):
     held, held_path = afe["held"]
     nwh = ratio(held, WARN_FALL, held_path)
 
-    # buffer
-    offsets = []
+    # buffer, in each HYST state at its trip (the divider loads it differently)
+    buffer = {}
     for state, temp in (("cold", COLD_TRIP), ("hot", HOT_TRIP)):
         table, path = afe[state]
-        offsets.append(at_temperature(table, temp, VA, path) - at_temperature(table, temp, VBG_NODE, path))
-    vbo = float(np.mean(offsets))
-    if abs(vbo) > 0.05:
-        raise FitError(f"{folder / 'afe'}: buffer offset {1e3 * vbo:.1f} mV; VA does not follow VBG")
-    va = VBG + vbo
+        buffer[state] = at_temperature(table, temp, VA, path) - at_temperature(table, temp, VBG_NODE, path)
+        if abs(buffer[state]) > 0.05:
+            raise FitError(f"{path}: buffer offset {1e3 * buffer[state]:.1f} mV; VA does not follow VBG")
 
     # comparators, each at its own trip
     decisions = {name: comparator(folder, name) for name in ("cold", "hot", "wrise", "wfall")}
@@ -253,8 +242,12 @@ def fit(folder):
         k, _ = divider(*decisions[name])
         if abs(k - kc) > 0.01:
             raise FitError(f"{folder / name}: the WARN comparator's tap ratio {k:.4f} is not the cold tap's {kc:.4f}")
-    offsets = {name: (kh if name == "hot" else kc) * va - threshold(*decisions[name], va) for name in decisions}
+    # WARN trips in the cool state, on the cold state's VA
+    offsets = {}
+    for name in decisions:
+        k, va = (kh, VBG + buffer["hot"]) if name == "hot" else (kc, VBG + buffer["cold"])
+        offsets[name] = k * va - threshold(*decisions[name], va)
     vw = max(found.vw for pair in decisions.values() for found in pair)
     return Parameters(vg0=vg0, vd0=vd0, eta=eta, kc=kc, kh=kh, vosr=offsets["cold"], vosf=offsets["hot"],
-                      vw=vw, vbo=vbo, nwc=nwc, nwh=nwh, voswr=offsets["wrise"], voswf=offsets["wfall"],
-                      law_error=law_error)
+                      vw=vw, vbor=buffer["cold"], vbof=buffer["hot"], nwc=nwc, nwh=nwh, voswr=offsets["wrise"],
+                      voswf=offsets["wfall"], law_error=law_error)
