@@ -127,8 +127,10 @@ set yBP2 [expr {$yPortTop + 1.0}]
 set yBP  [expr {$yPortTop + 2.0}]
 set rb   [expr {$yPortTop + 3.0}]
 
-# The reference is turned 180 degrees: its pins face the core's ports, and I_D, the top one
-# of its three current pins, reaches the left port, so V_D and V_W do not cross.
+# The reference is turned 180 degrees, so that its pins face the core's ports and its EN and
+# WHYST pins lie between I_BP2 above and the current pins below. EN and WHYST then come down
+# from above, crossing only the bias stubs and never V_D or V_W. The price is that V_D's stub
+# crosses V_W's column once, on metal2 over metal3.
 placed saith_bias xbias 180 $rx $rb
 set biasTop [expr {$rb + $biasH}]
 if {$rx < $cx + $divW + 3.0} { error "saith: the reference overlaps the divider" }
