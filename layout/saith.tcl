@@ -138,20 +138,21 @@ if {$rx + $biasW > $W - 3.0} { error "saith: no room right of the reference" }
 placed saith_buf xbuf 90h $bx $by
 set bufTop [expr {$by + $bufW}]
 
-# EN and WHYST round the reference's right end and over its top
+# EN and WHYST round the reference's right end and over its top, outside the ring, which
+# runs between them and the reference; only their last drops to the pins are inside
 set yEnS  [expr {$ySeqTop + 1.0}]
 set yWhS  [expr {$ySeqTop + 1.9}]
 set yStep [expr {$ySeqTop + 3.0}]             ;# ring's step between sequencer and reference
 if {$yStep + $ringW + 1.0 > $rb} { error "saith: no room for the ring under the reference" }
-set xWhC [expr {$rx + $biasW + 1.2}]
-set xEnC [expr {$xWhC + 0.9}]
-set yWhT [expr {$biasTop + 1.0}]
-set yEnT [expr {$yWhT + 0.9}]
-set xRU  [expr {$xEnC + 1.0}]                 ;# ring's upper right side
+set xRU  [expr {$rx + $biasW + 1.2}]          ;# ring's upper right side
 set xRU2 [expr {$xRU + $ringW}]
-if {$xRU2 > $W - 0.4} { error "saith: the ring's upper right side is off the macro" }
-set yRingT [expr {$yEnT + 1.0}]
-set yVdd   [expr {$yRingT + $ringW + 1.0}]    ;# VDD bus
+set yRingT [expr {$biasTop + 1.0}]
+set xWhC [expr {$xRU2 + 1.0}]
+set xEnC [expr {$xWhC + 0.9}]
+if {$xEnC > $W - 0.6} { error "saith: no room for EN and WHYST right of the reference" }
+set yWhT [expr {$yRingT + $ringW + 1.0}]
+set yEnT [expr {$yWhT + 0.9}]
+set yVdd [expr {$yEnT + 1.0}]                 ;# VDD bus
 set H      [expr {$yVdd + 1.0}]
 
 # ---- tap ring (VSS), stepping up over the sequencer
@@ -211,7 +212,7 @@ foreach s $stripes {
     set onComp [expr {$x > $compX1 && $x < $compX2 && [clear_of $x $coreBusy]}]
     set onBias [expr {$x > $rx + 1.5 && $x < $rx + $biasW - 1.5 && [clear_of $x $biasBusy]}]
     if {$net eq "VSS"} {
-        stack $x [expr {$yRingT + 0.3}]                                  ;# the ring
+        if {$x < $xRU2 - 0.6 && [clear_of $x [list $xEnR $xWhR]]} { stack $x [expr {$yRingT + 0.3}] }   ;# the ring
         if {$onComp} { stack $x $ySsCore }
         if {$onBias} { stack $x [expr {$biasTop - 0.4}] }
     } else {
