@@ -1,6 +1,5 @@
-* saith: the SAITH macro, analog front end and sequencer (SAITH architecture, sections 1-3, 10 and 11)
-* The sequencer is the flow's gate netlist of rtl/saith_seq.sv, typed into SPICE by make
-* (build/seq/saith_seq.spice); make also writes the macro's LVS schematic, build/cells/saith.spice.
+* saith: the SAITH macro, analog front end and sequencer
+* the flow's gate netlist of rtl/saith_seq.sv, which make types into SPICE
 .include ../build/seq/saith_seq.spice
 .subckt saith VDD VSS EN CLK VBG TFORCE FLAG READY WARN
 xafe VDD VSS EN VBG HYST TRIP WHYST WTRIP saith_afe
