@@ -1,20 +1,4 @@
-# SAITH: builds everything from source into build/.
-#   make            leaf-cell netlists (xschem), the core's netlist and layout (Magic), the
-#                   sequencer's layout and gate netlist (the OpenROAD flow, about 90 s), and the
-#                   macro drawn whole (layout/saith.tcl: GDS, LEF, antenna check) with its LVS netlist
-#   make layout-png the layout pictures in doc/ (core and macro), from the built GDS (KLayout)
-#   make tt         the main job: the whole macro at typical (trip, release, wake), no mismatch
-#   make mismatch   the trip's 30-sample mismatch run at typical
-#   make test       pytest, then signoff run on each configuration in signoff/
-#   make study-res  the res-corner study (tt transistors, res low and high)
-#   make study-cross  the crossing study (process, supply and temperature crossings; poly alone)
-#   make study-model  the model bench at the crossing study's corners (not run by CI)
-#   make wake-late  the recorded case of VBG arriving after READY at 140 C
-#   make model      the behavioural model compiled by OpenVAF (build/model/saith.osdi)
-#   make thermal    the long thermal record on the model (not run by CI)
-#   make logic      the sequencer's Icarus bench and reset test; make flow: its OpenROAD flow
-#   make datasheet  the datasheet's plots in doc/ and the trip's noise estimate (DATASHEET_JOBS
-#                   ngspice runs at a time, default 2)
+# SAITH: build, sign-off, datasheet and studies (targets in the README)
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

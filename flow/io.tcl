@@ -2,7 +2,8 @@
 
 # left side, facing the core
 # trip is level with the comparator's TRIP, 23 um above the core's bottom, and wtrip sits above it
-# towards the WARN comparator. hyst and whyst leave low, on their way round the core's bottom edge.
+# towards the WARN comparator. hyst leaves low, on its way round the core's bottom edge; whyst
+# leaves low too, for its column outside the tap ring up to the reference.
 set_io_pin_constraint -pin_names {hyst}  -region left:3-5
 set_io_pin_constraint -pin_names {whyst} -region left:6-8
 set_io_pin_constraint -pin_names {en}    -region left:10-12
