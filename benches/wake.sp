@@ -68,10 +68,10 @@ let va_min_v = vecmin(v(xdut.xafe.va) * waking + 10 * (1 - waking))
 print correct_us ready_us settle_to_ready_us va_settle_us id_settle_us va_final_v va_min_v warn_low_us
 * the waveforms of the datasheet's wake plot (doc/plot_datasheet.py), once the figures are printed:
 * on the 20 ns grid (linearize) and to 5 digits, about 0.1 MB
-linearize v(en) v(xdut.xafe.va) v(ready) v(flag) v(xdut.trip)
+linearize v(en) v(xdut.xafe.va) v(ready) v(flag) v(xdut.trip) v(warn)
 set wr_singlescale
 set wr_vecnames
 set numdgt=4
-wrdata wake.txt v(en) v(xdut.xafe.va) v(ready) v(flag) v(xdut.trip)
+wrdata wake.txt v(en) v(xdut.xafe.va) v(ready) v(flag) v(xdut.trip) v(warn)
 .endc
 .end

@@ -2,11 +2,12 @@
 
 `make datasheet` runs the signoff sim commands in RUNS below, each into its folder under
 build/datasheet, and then this script, which reads what the benches left in their run folders and
-writes five PNGs into doc/:
+writes six PNGs into doc/:
 
     trip_vs_temp.png      TRIP against temperature in both hysteresis states, tt, ss_cold, ff_hot
+    thresholds.png        the four thresholds on one axis: TRIP and WARN's comparator in each state
     trip_mismatch.png     rising and falling trips of the 30 mismatch samples at tt, mean and sigma
-    wake.png              EN, VA, READY, FLAG and TRIP from EN rising, at -40 and 140 C (tt)
+    wake.png              EN, VA, READY, FLAG, TRIP and WARN from EN rising, at -40 and 140 C (tt)
     buffer_loop_gain.png  the buffer's loop gain and phase at the corner of the worst phase margin
     idd_off_vs_temp.png   power-down supply current against temperature at tt and ff_hot
 
@@ -221,6 +222,49 @@ def trip_vs_temp(build, out):
     save(fig, out / "trip_vs_temp.png")
 
 
+def thresholds(build, out):
+    """The four thresholds on one temperature axis: TRIP and WARN in each forced state, three corners."""
+    folders = {corner: run_folder(build, "trip", "trip", corner) for corner in CORNERS}
+    states = (("TRIP, cool (HYST 0)", "cold", "cold", "v(trip)", True),
+              ("TRIP, tripped (HYST 1)", "hot", "hot", "v(trip)", True),
+              ("WARN's comparator, WHYST 0", "cold", "warn_rise", "v(wtrip)", True),
+              ("WARN's comparator, WHYST 1", "warn_fall", "warn_fall", "v(wtrip)", True))
+    fig, ax = plt.subplots(figsize=(9, 4.6))
+    marks = {}
+    for corner, folder in folders.items():
+        for row, (label, coarse_name, fine_name, column, rising) in enumerate(states):
+            coarse, fine = folder / f"{coarse_name}_coarse.txt", folder / f"{fine_name}_fine.txt"
+            at = trip(coarse, fine, column, rising=rising)
+            t_c, v_c, s_c = read_sweep(coarse, column)
+            t_f, v_f, s_f = read_sweep(fine, column)
+            outside = (t_c < t_f[0]) | (t_c > t_f[-1])
+            temps = np.concatenate([t_c[outside], t_f])
+            level = np.concatenate([v_c[outside] / s_c[outside], v_f / s_f])
+            order = np.argsort(temps)
+            offset = 1.5 * (len(states) - 1 - row)
+            ax.plot(temps[order], level[order] + offset, color=COLOURS[corner], lw=1.2,
+                    label=corner if row == 0 else None)
+            marks.setdefault(row, []).append(at)
+    for row, (label, *_rest) in enumerate(states):
+        offset = 1.5 * (len(states) - 1 - row)
+        low, high = min(marks[row]), max(marks[row])
+        where = 61 if low > 90 else high + 2
+        ax.text(where, offset + 0.5, f"{label}: {low:.2f} to {high:.2f} C", fontsize=8, va="center")
+    ax.set(xlabel="die temperature (C)", xlim=(60, 125), yticks=[],
+           ylabel="output / VDD, one state a trace",
+           title="TRIP and WARN's comparator against temperature in each state")
+    ax.title.set_fontsize(9)
+    ax.grid(axis="x", alpha=0.3)
+    ax.legend(fontsize=7, loc="lower right")
+    caption(fig, [f"run: {RUNS['trip']} (trip bench, .dc temp: 2 C steps, then 0.02 C around each crossing; "
+                  "crossings at VDD/2 by saith.trip)",
+                  "HYST and WHYST forced by bench sources; WARN = !READY | TRIP | TFORCE | WTRIP, so once tripped "
+                  "WARN holds until the main release",
+                  f"{netlist_kind(list(folders.values()))}"])
+    fig.tight_layout(rect=(0, 0.12, 1, 1))
+    save(fig, out / "thresholds.png")
+
+
 def trip_mismatch(build, out):
     folders = [run_folder(build, "mismatch", "trip", f"tt_sample_{n}") for n in range(1, SAMPLES + 1)]
     rise = np.array([trip(f / "cold_coarse.txt", f / "cold_fine.txt") for f in folders])
@@ -256,8 +300,8 @@ def trip_mismatch(build, out):
 
 def wake(build, out):
     names = [("v(en)", "EN"), ("v(xdut.xafe.va)", "VA"), ("v(ready)", "READY"), ("v(flag)", "FLAG"),
-             ("v(xdut.trip)", "TRIP")]
-    fig, axes = plt.subplots(len(names), 2, figsize=(10, 6.2), sharex=True)
+             ("v(xdut.trip)", "TRIP"), ("v(warn)", "WARN")]
+    fig, axes = plt.subplots(len(names), 2, figsize=(10, 7.2), sharex=True)
     folders = []
     for column, temp in enumerate(WAKE_TEMPS):
         folder = run_folder(build, "wake", "wake", at_name("tt", temp))
@@ -377,7 +421,7 @@ def main(argv):
     build = Path(argv[0]) if argv else ROOT / "build" / "datasheet"
     out = Path(argv[1]) if len(argv) > 1 else ROOT / "doc"
     failed = 0
-    for plot in (trip_vs_temp, trip_mismatch, wake, buffer_loop_gain, idd_off):
+    for plot in (trip_vs_temp, thresholds, trip_mismatch, wake, buffer_loop_gain, idd_off):
         try:
             plot(build, out)
         except (InputError, SweepError) as error:
