@@ -190,6 +190,32 @@ records the netgen run that shows each redrawn netlist equal to the one it repla
    breaks .noise). With these, and the three
    configurations run at once by `make signoff`, CI's time is in the README.
 
+## Warning threshold (saith_bias's I_W, the second pnp and comparator)
+
+I_W comes from four of the diode mirror's 1/4 units on VBP: three fixed (MW) and one steered
+(MWH). The steered unit never stops: two 0.42/0.5 PMOS switches send its current to I_W or to
+VSS, gated by WHYST and by WHYSTB from a small inverter inside the reference, so its drain stays
+put and N_W steps cleanly from 9/4 to 3. Its headroom on the schematic: 0.57 V across the unit at
+ss, 1.7 V, -40 C, in either position, 1.05 V at ff_hot. V_D - V_W is 16.1 mV at ss, -40 C
+(V_T ln 9/4 gives 16.3) and 29.3 mV at ff, 140 C (28.9). The four I_W units sit inside MD's
+common-centroid array, so their centroid is the array's centre; the second pnp sits directly
+above the first, and the WARN comparator is the same saith_comp cell above the main one.
+
+1. **WARN's sweep windows were lost.** A `meas` result lives in its sweep's plot, so it is gone
+   once the next `dc` runs ("vector t_warn_coarse is not available"). Fix: the windows are kept
+   as control variables (`set warn_lo = $&lo`) before the next sweep.
+2. **A failed fine sweep could pass silently.** If a fine `dc` does not run, `wrdata` writes the
+   previous plot again, which could read as a valid fine sweep. Fix: saith.trip refuses a fine
+   sweep that is not finer than a quarter of the coarse step (tests/cases/sweeps/coarse_as_fine.txt).
+3. **MBP2's column hit the start-up stack.** An extra NMOS column and its dummy ran into MXN
+   (difftap.3, licon.2, li.3, ct.2 and m1.2 in `signoff run signoff/saith_core.toml --only
+   drc,lvs`). Fix: MBP2 stands where MBP's right dummy was.
+4. **The steering switches' stubs shorted their gate pads.** Source and drain dropped straight
+   past the bottom gate contacts (m1.2), which also failed saith_bias's LVS. Fix: the source
+   jogs left and the drain right before dropping.
+5. **A test case failed on the wrong message.** The first cold_no_wtrip.txt crossed at 100 C,
+   so another refusal came first. Fix: its main crossing at 115 C.
+
 ## Drawn core (layout/saith_core.tcl)
 
 1. **Resistor units lost their implant.** A GDS written in a Magic session after its full
@@ -364,11 +390,32 @@ each hysteresis state) and compares its trips with the trip deck's.
    node the sweeps took four times as long and gave the same crossings to the microvolt. Fix:
    the comparator deck forces VA and leaves the buffer out (I_BN open).
 
-Two limits of the fit, stated in the model bench's output: the comparator's offset differs
-between the cold state (taken at 115 C) and the hot one (at 75 C) by 0.45 / 1.16 / 0.16 mV
-(tt / ss_cold / ff_hot), and the model has one V_os, the mean, which costs up to 0.29 C a
-trip; TRIP switches within 1 uV of V_D, so V_w is set to half the fine step (5 uV), an upper
-bound.
+The fit once had one comparator offset, the mean of the two trips', which cost up to 0.29 C a
+trip (the offset differs between the cold state at 115 C and the hot one at 75 C by 0.45 / 1.16 /
+0.16 mV at tt / ss_cold / ff_hot). It now takes each offset at its own trip's common mode: the main
+comparator at the rising trip and at the release, the WARN comparator at the WARN rise and at
+the WARN fall, and the buffer's offset in each HYST state (vbor, vbof). TRIP switches within 1 uV
+of V_D, so V_w is set to half the fine step (5 uV), an upper bound.
+
+5. **The thermal record lost its timestep at WARN's rise.** `make thermal` stopped with
+   "Timestep too small" at node warn. Cause: N_W was interpolated linearly in w and then its log
+   taken, and a Newton guess of w far below 0 made the log's argument negative. Capacitance on
+   the outputs only moved the failure. Fix: ln N_W is interpolated linearly in w, and the
+   output capacitance went again; the record then ran 20 WARN cycles.
+6. **Figures from a thermal record that stopped early.** The record printed warn_cycles = 6 from
+   a run that died at 1.157 s. ngspice's control language reads `else if` as a plain `else`.
+   Fix: no figure unless the run reaches 3 s, written with nested `if`.
+7. **The model released about 0.06 C late.** The model's ramps were solved at 1 us steps, ten
+   times the states' 100 ns time constant, and the trapezoidal rule pushed x to 1.0017 at the
+   release, which held the hot tap. Fix: at most 50 ns a step, the output still written every
+   1 us; the model then lands on its own equations within 0.012 C.
+8. **A release error of -0.075 C at tt.** One mean buffer offset, where the circuit has 0.578 mV
+   at the rise and 0.143 mV at the release. Fix: vbor and vbof (-0.035 C); the WARN offsets taken
+   at the VA the circuit has at 101 and 97 C then brought every error to 0.015 C or less (model
+   bench, `signoff sim signoff/saith.toml model --corner tt,ss_cold,ff_hot`).
+9. **Icarus would not force the comparator outputs** in the logic bench (an automatic variable,
+   and a `logic` driven by a port). Fix: the forced values live in module-level variables, and
+   model/saith.sv declares its internal nets as `wire`.
 
 Planted fault 1 (mirror_quarter) moves the model with the circuit: on a copy of the project with
 the patch applied (`make all`, then `signoff sim signoff/saith.toml trip model --corner tt`), the
@@ -396,12 +443,53 @@ check the fault takes rise_trip to 89.91 to 90.61 C over the three corners.
 
 ## The macro drawn whole (layout/saith.tcl) and the flow's sequencer
 
-Floorplan: the buffer (mirrored in the 135-degree line) on the left, the core beside it, the
-reference in the core's empty area over the comparator (same orientation), and the sequencer as a
-36.8 x 65.28 um column on the right, outside the substrate tap ring. The sequencer faces the
-comparator's output side (its inverters and TRIP), not its inputs: V_D and TAP enter the
-comparator from its left, and the pnp lies in the core's middle. Left of the core, the sequencer
-would put TRIP and HYST across the divider and the pnp; here they run about 40 um each.
+Floorplan, as built (214.3 x 128.1 um; y up, not to scale). The buffer (mirrored in the
+135-degree line) is on the left and the core beside it, with the WARN comparator above the main
+one. The reference is turned 180 degrees over the two comparators and overhangs the sequencer,
+so that its EN and WHYST pins lie between its bias pins above and its current pins below. The
+sequencer is a 36.8 x 65.28 um column on the right, outside the substrate tap ring, facing the
+comparators' output side (TRIP, WTRIP), not their inputs: V_D, V_W and TAP enter the comparators
+from the left, and the pnp pair lies in the core's middle.
+
+```
+    +------------------------------------ VDD bus (metal3) ------------------------------------+
+    |                          EN run =======================================================+  |
+    |                          WHYST run ===================================================+ |  |
+    | +------------------------------- tap ring (VSS) ---------------------------------+   | |  |
+    | |                         +- saith_bias (180), pins on its left edge -----------+ |   | |  |
+    | |                         |< I_BP, I_BP2                                        | |   | |  |
+    | |   I_BN over the divider |< WHYST, EN (dropping from the runs, across the ring)| | WHYST EN|
+    | |  ====================+  |< I_W, I_BN, I_D                                     | |   | |  |
+    | | +- saith_core -------|-+|                                                     | |   | |  |
+    | | | divider   V_D, V_W | |+-----------------------------------------------------+ |   | |  |
+    | | |           between  | +-- channel: I_BP2, I_BP --+                             |   | |  |
+    | | |           VSS      |  +- WARN comparator -----+ |                             |   | |  |
+VBG=|=+ |           shields  |  |           WTRIP ======|=|==+  +---- ring step ------+   | |  |
+ EN=|=| |             pnp    |  +-----------------------+ |  |  |  WHYST, EN runs =========+=+  |
+    | | |             pnp       +- comparator ----------+ |  |  | +- saith_seq ---------------+
+    | |+-+ saith_buf (90h)      |           TRIP ======|=|==|==|=|= left, top down:   READY   |= READY
+    | || | EN, VBG, I_BN on top |           EN =====+  | |  +==|=|= wtrip trip en     TFORCE  |= TFORCE
+    | || | VA, VFB at bottom    |                   |  | | spine|=|= whyst hyst       WARN    |= WARN
+    | |+-+=== VA ===+ HYST pin  +-------------------+--+ |     | |                   FLAG    |= FLAG
+    | | EN antenna diode === EN bus (metal3) ============+     | |                   CLK     |= CLK
+    | +--------------------------------------------------------+ +---------------------------+
+    +===================== HYST (metal3, outside the ring) =====+ columns: WTRIP TRIP HYST WHYST EN
+```
+
+| part | x (um) | y (um) |
+|---|---|---|
+| buffer (90h) | 3.6 to 33.6 | 8.0 to 91.0 |
+| core | 35.6 to 168.6 | 5.0 to 111.3 |
+| main comparator | 112.6 to 168.6 | 5.0 to 39.6 |
+| WARN comparator | 112.6 to 168.6 | 41.0 to 75.6 |
+| reference (180) | 112.2 to 202.2 | 78.6 to 122.6 |
+| sequencer | 177.5 to 214.3 | 4.5 to 69.8 |
+
+V_D and V_W run about 29 um each between VSS shields (metal3 at x = 104.3, 106.1 and 107.9 um)
+and cross nothing digital; V_D's stub crosses V_W's column once, metal2 over metal3, which the
+reference's turn forces. EN and WHYST run outside the tap ring, over the sequencer and round the
+reference's right end, and drop to its pins across the ring; WHYST is about 254 um long and EN
+about 250 um longer than before, and EN's antenna diode still covers it (0 violations).
 
 1. **Cell names clashed between the three analog GDS.** The kit's generator names its cells by a
    hash of the parameters, so nfet_01v8_QZED9V is in the core, the reference and the buffer, and
@@ -435,6 +523,20 @@ would put TRIP and HYST across the divider and the pnp; here they run about 40 u
    beyond their metal, which signoff's LEF check refused. Fix: 1.0 x 0.4 um pin rectangles, and
    the supply pins cover whole stripes.
 
+10. **obsm4 erased the supply stripes.** obsm4 sits on the metal4 plane, so painting it before
+    extraction removed the stripes ("saith: 15 warnings", one at each stripe's corner). Fix:
+    obsm4 is painted last, straight before `lef write`, after the GDS and the antenna check.
+    The LEF's metal4 pins and obstructions then cover 95.0% of the macro, against 13.4%
+    (the rest is Magic's 0.4 um gap beside each stripe).
+11. **The old floorplan with the new cells.** The taller reference and the WARN comparator
+    took the space that the reference had used; extraction found 30,631 errors and the antenna
+    check ran for more than 10 minutes. Fix: the floorplan above.
+12. **A fault patch lost its header.** Regenerating fault 5 read its header from the file that
+    the shell's redirect was writing, which emptied it first. Fix: the header restored from the
+    last good copy; patches are now rewritten through a temporary file.
+13. **EN and WHYST ran 2 um from the reference's resistor** inside the ring. Fix: both moved
+    outside the ring; size, DRC, LVS, wake and func did not change.
+
 ## Datasheet plots (doc/plot_datasheet.py) and the noise estimate (benches/noise.sp)
 
 1. **The noise deck lost a figure between analyses.** "vector t_rise_c is not available": an
@@ -461,7 +563,6 @@ printed apart (vbg_source_uv). Checked on the deck at tt: the kit's poly resisto
 noise in .noise without a flicker term (the divider's units give 12.7 uV of the 44 uV at the
 input), and starting the band at 0.01 Hz adds 3%.
 
-Noticed and left: in the wake runs VA dips below ground right after EN, to -0.34 V at -40 C
-for about 0.7 us and -0.25 V at 140 C (`make datasheet`, wake at tt): most likely the Miller
-capacitor coupling the output stage's gate as it falls. It lies inside blanking, and no figure
-moves with it; the cause was not analysed further.
+The wake runs once showed VA dipping below ground right after EN, to -0.34 V at -40 C for
+about 0.7 us (`make datasheet`, wake at tt). The cause was the Miller capacitor idling at VDD;
+it is mended ("Buffer", note 4), and the wake plot now starts VA from 0 V upward.
