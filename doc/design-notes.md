@@ -278,91 +278,42 @@ missing one; the renders used to check the drawings were made with it.
 
 ## Crossing study
 
-Run outside CI: `make study-cross` (study/crossings.toml: `signoff sim
-study/crossings.toml trip pm startup wake -j 3`). The latest run is on the drawn macro (this
-tree: the whole-circuit wake on the macro's extraction, the front-end benches on the analog
-blocks' extractions with no estimated loads, the buffer's new nulling resistor, the pm bench
-by Middlebrook's two injections; 20 min 51 s on 3 ngspice processes):
+Run outside CI, once on this tree: `make study-cross` (study/crossings.toml: `signoff sim
+study/crossings.toml trip pm startup wake -j 3`, about 17 min) and `make study-model` (the model
+bench at the same corners, `signoff sim study/crossings.toml model -j 3 --out build/study-model`).
+The wake runs on the macro's extraction, the other benches on the analog blocks' extractions.
+Trips in C, pm the worse HYST state in deg, startup settle_us, wake correct_us and the front end
+settled before READY at -40 / 140 C in us, VA's lowest value from EN to READY at -40 / 140 C, and
+the model's trip_err_c and warn_err_c:
 
-| corner | rise | fall | hyst | pm | startup | wake | settled before READY |
-|---|---|---|---|---|---|---|---|
-| ss 1.95 V -40 C | 115.67 | 75.83 | 39.84 | 97.6 | 0.97 | 14.50 / 14.50 | 10.9 / 12.4 |
-| ss 1.95 V 140 C | 115.67 | 75.83 | 39.84 | 82.7 | 0.74 | 14.50 / 14.50 | 10.9 / 12.4 |
-| ss 1.7 V 140 C | 115.29 | 75.59 | 39.70 | 82.4 | 0.75 | 14.50 / 14.50 | 10.4 / 12.3 |
-| ff 1.7 V 140 C | 114.09 | 74.53 | 39.56 | 68.8 | 0.60 | 14.50 / 14.50 | 12.1 / 13.3 |
-| ff 1.95 V -40 C | 114.45 | 74.77 | 39.68 | 83.6 | 0.76 | 14.50 / 14.50 | 12.4 / 13.3 |
-| sf 1.7 V -40 C | 113.87 | 74.05 | 39.82 | 95.3 | 1.23 | 14.50 / 14.50 | 11.1 / 12.7 |
-| sf 1.7 V 140 C | 113.87 | 74.05 | 39.82 | 79.9 | 0.68 | 14.50 / 14.50 | 11.1 / 12.7 |
-| fs 1.7 V -40 C | 114.51 | 75.31 | 39.20 | 85.5 | 1.02 | 14.50 / 14.50 | 11.6 / 12.9 |
-| fs 1.7 V 140 C | 114.51 | 75.31 | 39.20 | 72.6 | 0.67 | 14.50 / 14.50 | 11.6 / 12.9 |
-| ss 1.7 V -40 C, res and cap low | 114.95 | 75.41 | 39.54 | 85.8 | 1.04 | 14.50 / 14.50 | 11.9 / 13.1 |
-| ff 1.95 V 140 C, res and cap high | 114.79 | 75.03 | 39.76 | 82.0 | 0.80 | 14.50 / 14.50 | 11.1 / 12.5 |
-| tt, poly alone high (sw_func_rdp 1.0) | 112.53 | 72.95 | 39.58 | 89.5 | 0.88 | 14.50 / 14.50 | 10.8 / 12.4 |
-| tt, poly alone low (sw_func_rdp 1.0) | 117.69 | 77.77 | 39.92 | 77.4 | 0.70 | 14.50 / 14.50 | 12.2 / 13.3 |
+| corner | rise | fall | hyst | WARN rise | WARN fall | WARN hyst | rise less WARN | pm | startup | wake | settled before READY | VA min at enable | model: trip / WARN error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 1.95 V -40 C | 115.67 | 75.83 | 39.84 | 101.95 | 97.33 | 4.62 | 13.72 | 98.8 | 1.10 | 14.50 / 14.50 | 13.3 / 13.7 | 1.7 / 2.7 mV | 0.022 / 0.015 C |
+| ss 1.95 V 140 C | 115.67 | 75.83 | 39.84 | 101.95 | 97.33 | 4.62 | 13.72 | 83.3 | 0.83 | 14.50 / 14.50 | 13.3 / 13.7 | 1.7 / 2.7 mV | 0.022 / 0.015 C |
+| ss 1.7 V 140 C | 115.29 | 75.59 | 39.70 | 101.59 | 96.97 | 4.62 | 13.70 | 82.9 | 0.82 | 14.50 / 14.50 | 12.6 / 13.7 | 1.7 / 2.0 mV | 0.005 / 0.005 C |
+| ff 1.7 V 140 C | 114.05 | 74.53 | 39.52 | 100.47 | 95.89 | 4.58 | 13.58 | 68.9 | 0.67 | 14.50 / 14.50 | 13.4 / 13.8 | 1.1 / 17.5 mV | 0.036 / 0.015 C |
+| ff 1.95 V -40 C | 114.43 | 74.77 | 39.66 | 100.83 | 96.23 | 4.60 | 13.60 | 84.6 | 0.84 | 14.50 / 14.50 | 13.6 / 13.8 | 1.4 / 22.4 mV | 0.015 / 0.025 C |
+| sf 1.7 V -40 C | 113.87 | 74.05 | 39.82 | 100.21 | 95.61 | 4.60 | 13.66 | 96.2 | 1.40 | 14.50 / 14.50 | 12.8 / 13.7 | 0.7 / 0.2 mV | 0.005 / 0.015 C |
+| sf 1.7 V 140 C | 113.87 | 74.05 | 39.82 | 100.21 | 95.61 | 4.60 | 13.66 | 80.2 | 0.77 | 14.50 / 14.50 | 12.8 / 13.7 | 0.7 / 0.2 mV | 0.005 / 0.015 C |
+| fs 1.7 V -40 C | 114.45 | 75.31 | 39.14 | 100.97 | 96.41 | 4.56 | 13.48 | 86.4 | 1.15 | 14.50 / 14.50 | 13.2 / 13.8 | 2.0 / 45.9 mV | 0.045 / 0.025 C |
+| fs 1.7 V 140 C | 114.45 | 75.31 | 39.14 | 100.97 | 96.41 | 4.56 | 13.48 | 72.9 | 0.74 | 14.50 / 14.50 | 13.2 / 13.8 | 2.0 / 45.9 mV | 0.045 / 0.025 C |
+| ss 1.7 V -40 C, res and cap low | 114.95 | 75.41 | 39.54 | 101.27 | 96.67 | 4.60 | 13.68 | 86.6 | 1.16 | 14.50 / 14.50 | 13.2 / 13.8 | 1.3 / 1.5 mV | 0.015 / 0.005 C |
+| ff 1.95 V 140 C, res and cap high | 114.77 | 75.01 | 39.76 | 101.15 | 96.53 | 4.62 | 13.62 | 82.7 | 0.87 | 14.50 / 14.50 | 13.3 / 13.5 | 1.7 / 28.0 mV | 0.015 / 0.020 C |
+| tt, poly alone high (sw_func_rdp 1.0) | 112.53 | 72.95 | 39.58 | 99.01 | 94.45 | 4.56 | 13.52 | 90.4 | 0.98 | 14.50 / 14.50 | 13.1 / 13.7 | 1.4 / 6.9 mV | 0.015 / 0.015 C |
+| tt, poly alone low (sw_func_rdp 1.0) | 117.67 | 77.77 | 39.90 | 103.83 | 99.17 | 4.66 | 13.84 | 78.2 | 0.78 | 14.50 / 14.50 | 13.5 / 13.9 | 1.1 / 5.4 mV | 0.005 / 0.005 C |
 
-Every row's limit is met at every crossing. The least margins: the buffer's 68.8 deg at ff,
-1.7 V, 140 C, against the architecture's 60 deg at corners and the row's 55; the start-up's
-1.23 us at sf, 1.7 V, -40 C (row 5 us); every wake 14.50 us, the front end settled 10.4 us or
-more before READY. The trips are those of the extracted-block run below to within 0.01 C.
+Every row's limit is met at every crossing, the warning threshold's own rows among them: WARN
+rises between 99.01 and 103.83 C (95 to 105), falls 4.56 to 4.66 C lower (at least 2), and lies
+13.48 to 13.84 C below the trip (10 to 20). The least margins: the buffer's 68.9 deg at ff, 1.7 V,
+140 C (row 55, the architecture's 60); the start-up's 1.40 us at sf, 1.7 V, -40 C (row 5 us);
+every wake 14.50 us, the front end settled 12.6 us or more before READY; VA never below 0.2 mV
+at enable; the model within 0.045 C of the transistors on the main trips and 0.025 C on WARN.
+The poly alone moves WARN with the trip (99.01 and 103.83 C about 101.17 C at tt), since both
+rest on the same diode. Pairs of corners that differ only in temperature repeat the trip, model
+and startup figures, because those benches set their own temperatures.
 
-Two earlier runs: on the schematics as they
-stood before the layout (commit 4fe8c84 with the redrawn schematics; the estimated wire
-loads of the core in place), and on the drawn and extracted blocks (commit 14b20e7; trip
-sweeps of 1 C and 0.01 C, before the change in "Benches" above). ss carries res and cap
-high and ff low unless the corner's name says otherwise; sf and fs carry them typical.
-wake runs at -40 and 140 C at every corner, and the trip bench sweeps temperature, so
-corners that differ only in temperature repeat those figures.
-
-Extracted blocks (rise, fall, hyst in C; pm the worse HYST state in deg; startup settle_us;
-wake correct_us and settle_to_ready_us at -40 / 140 C, in us):
-
-| corner | rise | fall | hyst | pm | startup | wake | settled before READY |
-|---|---|---|---|---|---|---|---|
-| ss 1.95 V -40 C | 115.67 | 75.825 | 39.84 | 90.9 | 0.99 | 14.50 / 14.50 | 11.1 / 12.6 |
-| ss 1.95 V 140 C | 115.67 | 75.825 | 39.84 | 76.3 | 0.74 | 14.50 / 14.50 | 11.1 / 12.6 |
-| ss 1.7 V 140 C | 115.30 | 75.585 | 39.71 | 76.2 | 0.75 | 14.50 / 14.50 | 10.6 / 12.5 |
-| ff 1.7 V 140 C | 114.08 | 74.535 | 39.55 | 62.5 | 0.59 | 14.50 / 14.50 | 12.0 / 13.2 |
-| ff 1.95 V -40 C | 114.45 | 74.775 | 39.68 | 77.1 | 0.76 | 14.50 / 14.50 | 12.3 / 13.2 |
-| sf 1.7 V -40 C | 113.88 | 74.045 | 39.83 | 88.5 | 1.24 | 14.50 / 14.50 | 11.2 / 12.8 |
-| sf 1.7 V 140 C | 113.88 | 74.045 | 39.83 | 73.5 | 0.67 | 14.50 / 14.50 | 11.2 / 12.8 |
-| fs 1.7 V -40 C | 114.50 | 75.315 | 39.19 | 79.3 | 1.03 | 14.50 / 14.50 | 11.5 / 12.9 |
-| fs 1.7 V 140 C | 114.50 | 75.315 | 39.19 | 66.7 | 0.66 | 14.50 / 14.50 | 11.5 / 12.9 |
-| ss 1.7 V -40 C, res and cap low | 114.95 | 75.405 | 39.55 | 80.9 | 1.04 | 14.50 / 14.50 | 11.8 / 13.1 |
-| ff 1.95 V 140 C, res and cap high | 114.80 | 75.025 | 39.77 | 74.0 | 0.79 | 14.50 / 14.50 | 11.2 / 12.7 |
-| tt, poly alone high (sw_func_rdp 1.0) | 112.53 | 72.955 | 39.58 | 82.3 | 0.87 | 14.50 / 14.50 | 10.9 / 12.6 |
-| tt, poly alone low (sw_func_rdp 1.0) | 117.69 | 77.775 | 39.91 | 71.8 | 0.71 | 14.50 / 14.50 | 12.1 / 13.2 |
-
-The pm column of both tables is from the pm bench as it then stood, a voltage injection alone,
-which read the margin high; the bench now uses Middlebrook's two injections, and its rerun at
-every crossing is in "Benches", note 4.
-
-Schematics (same columns):
-
-| corner | rise | fall | hyst | pm | startup | wake |
-|---|---|---|---|---|---|---|
-| ss 1.95 V -40 C | 115.61 | 75.795 | 39.82 | 93.3 | 0.78 | 14.50 / 14.50 |
-| ss 1.95 V 140 C | 115.61 | 75.795 | 39.82 | 79.3 | 0.57 | 14.50 / 14.50 |
-| ss 1.7 V 140 C | 115.25 | 75.555 | 39.69 | 79.1 | 0.59 | 14.50 / 14.50 |
-| ff 1.7 V 140 C | 114.05 | 74.525 | 39.52 | 65.9 | 0.47 | 13.50 / 14.50 |
-| ff 1.95 V -40 C | 114.42 | 74.775 | 39.64 | 80.1 | 0.60 | 14.50 / 14.50 |
-| sf 1.7 V -40 C | 113.84 | 74.035 | 39.81 | 91.1 | 0.98 | 14.50 / 14.50 |
-| sf 1.7 V 140 C | 113.84 | 74.035 | 39.81 | 76.6 | 0.54 | 14.50 / 14.50 |
-| fs 1.7 V -40 C | 114.39 | 75.285 | 39.11 | 82.0 | 0.82 | 14.50 / 14.50 |
-| fs 1.7 V 140 C | 114.39 | 75.285 | 39.11 | 69.7 | 0.52 | 14.50 / 14.50 |
-| ss 1.7 V -40 C, res and cap low | 114.91 | 75.375 | 39.53 | 83.7 | 0.81 | 14.50 / 14.50 |
-| ff 1.95 V 140 C, res and cap high | 114.77 | 75.015 | 39.75 | 76.9 | 0.64 | 14.50 / 14.50 |
-| tt, poly alone high | 112.50 | 72.935 | 39.56 | 85.0 | 0.68 | 14.50 / 14.50 |
-| tt, poly alone low | 117.64 | 77.765 | 39.87 | 75.0 | 0.56 | 14.50 / 14.50 |
-
-Every figure meets its row's limit at every crossing, so no block was mended and no
-crossing stands in signoff/pending. The least margins: the buffer's 62.5 deg at ff, 1.7 V,
-140 C (row 55 deg; 57.8 deg with the Middlebrook bench, "Benches", note 4); the start-up's 1.24 us at sf, 1.7 V, -40 C (row 5 us). The poly alone
-moves the rising trip by -2.3 and +2.9 C about tt (114.83 C), against -0.12 and +0.22 C
-for the kit's res corner, which moves the pnp with the poly (`make study-res`).
-
-Noticed and not analysed: in the schematic run at ff, 1.7 V, -40 C, READY rose 13.5 us
-after EN, one clock early, where every other run gives 14.5 us; the extracted run at that
-corner gives 14.5 us. It is within the wake budget (READY at 14 us +/- 1 clock).
+Earlier runs of this study, on the schematics and on the blocks before the macro and WARN were
+drawn, met every row too; their tables are in this file's history in git.
 
 ## Model (model/saith.va) and its bench
 
