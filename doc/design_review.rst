@@ -2,11 +2,11 @@ SAITH design review
 ===================
 
 Each finding below came from a review of the plan, of the first cut, of the whole
-specification or of the drawn macro. Every one was worked as a concrete failing case. The
-table gives that case, how bad it was, what was changed, and the test or run that shows it
-closed. "CI" is ``bash .ci/run`` on a clean clone of this tree, which runs ``signoff run`` on
-signoff/saith.toml, signoff/saith_core.toml and signoff/saith_macro.toml. Figures at three
-corners read tt / ss_cold / ff_hot.
+specification, of the drawn macro or of its datasheet. Every one was worked as a concrete
+failing case. The table gives that case, how bad it was, what was changed, and the test or run
+that shows it closed. "CI" is ``bash .ci/run`` on a clean clone of this tree, which runs
+``signoff run`` on signoff/saith.toml, signoff/saith_core.toml and signoff/saith_macro.toml.
+Figures at three corners read tt / ss_cold / ff_hot.
 
 Severity: *serious* means a wrong flag, a figure that passes a broken circuit, or a run that
 cannot judge; *moderate* means a figure off by more than its margin or a user trap; *minor*
@@ -225,3 +225,9 @@ means a budget, a document or the house style.
      - minor
      - open, as DR-16
      - signoff/pending, vbg_check
+   * - DS-1
+     - the datasheet left VDD's movement unbounded, implied saith.va's defaults are fitted, and
+       gave half the trip's silicon spread
+     - moderate
+     - stated in the datasheet; the circuit is unchanged
+     - SAITH datasheet, "Operating conditions" and "Models for SoC simulation"

@@ -76,10 +76,15 @@ size 1 and a flop), with no output buffer: buffer them in the SoC where they dri
 | condition | min | typ | max | unit |
 |---|---|---|---|---|
 | VDD | 1.7 | 1.8 | 1.95 | V |
+| VDD moves within its range | steps of at most 50 mV with edges of 10 ns or slower, or across the whole range with edges of 1 us or slower | | | |
 | die temperature | -40 | | 140 | C |
 | CLK frequency | | 1 | | MHz |
 | VBG (valid before EN rises) | | 1.2 | | V |
 | VBG source impedance (as benched) | | 20 | | kohm |
+
+The limits on VDD's movement come from supply-step transients of the whole extracted macro at
+tt, ss_cold and ff_hot, with VDD moved 2.5 us after READY. No bench of the project repeats them,
+because every bench holds VDD constant (see "Limitations").
 
 ## Electrical characteristics
 
@@ -99,7 +104,7 @@ project's, beside the specification's.
 | WARN rising over the crossings | the same 11 crossings | 100.21 to 101.95 C | 95 to 105 C | extracted | X |
 | rising trip, poly sheet alone low / high | tt, pnp held at nominal | 117.67 / 112.53 C | | extracted | X |
 | WARN rising, poly sheet alone low / high | tt, pnp held at nominal | 103.83 / 99.01 C | | extracted | X |
-| rising trip shift, 1.7 to 1.95 V | | 0.36 / 0.38 / 0.38 C | stretch: at most 1 C | extracted | S |
+| rising trip shift, 1.7 to 1.95 V | static | 0.36 / 0.38 / 0.38 C | stretch: at most 1 C | extracted | S |
 | rising trip sigma, mismatch | tt, 30 fixed-seed samples | 0.89 C (mean 114.80 C) | at most 2.5 C | extracted | S, D |
 | falling release sigma, mismatch | tt, 30 samples | 0.91 C (mean 75.08 C) | at most 2.5 C | extracted | S, D |
 | WARN rising sigma, mismatch (own) | tt, 30 samples | 0.89 C (mean 101.11 C) | at most 2.5 C | extracted | S, D |
@@ -230,8 +235,9 @@ current scales as 1/(p+ diffusion sheet), and the kit's res corner moves that sh
 with the poly. So V_D, and the trip, barely move with the kit's res corner (run X). In silicon
 the two sheets are independent. With the poly moved alone (the pnp held at its nominal) the
 rising trip is 117.67 C (poly low) and 112.53 C (poly high), a spread that stays inside the
-110 to 120 C window (run X). Count on that spread, not on the correlated one. WARN lies V_T ln
-N_W below the same diode, so it moves with the trip, and the separation stays 13.6 C.
+110 to 120 C window (run X). The pnp's own saturation-current spread adds to this and is not
+in these figures. WARN lies V_T ln N_W below the same diode, so it moves with the trip, and the
+separation stays 13.6 C.
 
 ### Noise
 The trip's noise is an estimate from .noise (benches/noise.sp, run D, tt). ngspice has no
@@ -246,7 +252,12 @@ the hysteresis keeps the outputs from chattering.
   positive-feedback state, V_W = V_D - V_T ln N_W with N_W following a smooth WHYST state, and
   READY a smooth state a blanking time after EN. At each corner its parameters are fitted to the
   blocks' transistor simulations (saith.fit), each comparator's offset at each of its own trips.
-  It agrees with the transistors within 0.015 / 0.005 / 0.015 C on the main trips and 0.015 / 0.005 / 0.025 C on WARN's (tt / ss_cold / ff_hot, run S), within 0.045 and 0.025 C at every crossing (run X), and it passes func's closed-loop cases, keep and drop included.
+  The module's default parameters are not a fit. Pass the corner's fitted set: the tt set is the
+  one in model/saith_afe.sv (benches/thermal.sp carries it as the card saith_tt), and the model
+  bench writes each corner's set as a model card (saith_fit.model in its run folder). For
+  example, `make all` and then `signoff sim signoff/saith.toml model --corner ss_cold` write the
+  ss_cold card to build/signoff/saith.sim.model/spec/model/ss_cold/model/saith_fit.model.
+  With its fitted set the model agrees with the transistors within 0.015 / 0.005 / 0.015 C on the main trips and 0.015 / 0.005 / 0.025 C on WARN's (tt / ss_cold / ff_hot, run S), within 0.045 and 0.025 C at every crossing (run X), and it passes func's closed-loop cases, keep and drop included.
 - **model/saith.sv** (SystemVerilog): the behavioural view for event-driven SoC simulation, with
   WARN. It holds the front end's real-number model (model/saith_afe.sv, with the tt fit typed
   in) and the sequencer's RTL, with the kit's clock gate from the kit's cell Verilog.
@@ -260,3 +271,7 @@ the hysteresis keeps the outputs from chattering.
 - No internal power-on reset: EN must be held low while VDD ramps.
 - FLAG, WARN and READY have no output buffer (see "Pins").
 - A missing or late VBG reads cool (see "VBG before EN").
+- A VDD step across the whole range with 10 ns edges fails: FLAG can latch high with the die
+  below 105 C, and a tripped state can drop with the die above 85 C, because the buffer passes
+  VDD to VA above its loop bandwidth. Slower or smaller moves shift the thresholds by a few
+  degrees.
