@@ -229,5 +229,6 @@ means a budget, a document or the house style.
      - the datasheet left VDD's movement unbounded, implied saith.va's defaults are fitted, and
        gave half the trip's silicon spread
      - moderate
-     - stated in the datasheet; the circuit is unchanged
-     - SAITH datasheet, "Operating conditions" and "Models for SoC simulation"
+     - stated; the circuit is unchanged
+     - SAITH datasheet, "Operating conditions", "Limitations", "Models for SoC simulation" and
+       the ratio-set threshold's note

@@ -84,7 +84,7 @@ size 1 and a flop), with no output buffer: buffer them in the SoC where they dri
 
 The limits on VDD's movement come from supply-step transients of the whole extracted macro at
 tt, ss_cold and ff_hot, with VDD moved 2.5 us after READY. No bench of the project repeats them,
-because every bench holds VDD constant (see "Limitations").
+because none moves VDD once the macro is ready (see "Limitations").
 
 ## Electrical characteristics
 
@@ -257,7 +257,10 @@ the hysteresis keeps the outputs from chattering.
   bench writes each corner's set as a model card (saith_fit.model in its run folder). For
   example, `make all` and then `signoff sim signoff/saith.toml model --corner ss_cold` write the
   ss_cold card to build/signoff/saith.sim.model/spec/model/ss_cold/model/saith_fit.model.
-  With its fitted set the model agrees with the transistors within 0.015 / 0.005 / 0.015 C on the main trips and 0.015 / 0.005 / 0.025 C on WARN's (tt / ss_cold / ff_hot, run S), within 0.045 and 0.025 C at every crossing (run X), and it passes func's closed-loop cases, keep and drop included.
+  With its fitted set the model agrees with the transistors within 0.015 / 0.005 / 0.015 C on the
+  main trips and 0.015 / 0.005 / 0.025 C on WARN's (tt / ss_cold / ff_hot, run S), within 0.045
+  and 0.025 C at every crossing (run X), and it passes func's closed-loop cases, keep and drop
+  included.
 - **model/saith.sv** (SystemVerilog): the behavioural view for event-driven SoC simulation, with
   WARN. It holds the front end's real-number model (model/saith_afe.sv, with the tt fit typed
   in) and the sequencer's RTL, with the kit's clock gate from the kit's cell Verilog.
